@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan went through one design review before any design work. Every finding below has a failing case,
+a severity, the fix we took or the reason for none, and the test or run that covers it. Figures come from
+schematic-level ngspice runs at assumed sizes unless a row says otherwise. A row whose cover is a later
+step is open, and it stands in signoff/pending until that step exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - O1
+     - Magic has no pSD layer and grows it from p-diffusion, gates and taps. Beside sg13g2_nand2_1 and sg13g2_fill_1 a
+       test cell gave 7 pSD.b markers (notches of 0.06 and 0.26 um against a 0.31 um minimum) in the kit's maximal
+       deck.
+     - high
+     - A template subcell brdyn_tpl_N of our own per width in sites, written by klayout/template.py (KLayout Python)
+       with the full-width pSD strips, read into Magic after ``gds readonly true``. NWell is painted in each cell.
+     - CI's ``signoff run signoff/brdyn.toml`` (abutment item rows_3.78um, br_hsinv_1 beside itself and three kit
+       cells, zero pSD.b in the kit's maximal deck), and ``signoff run ... --only drc,abutment`` on the same cell
+       without its template subcell, kept as tests/cases/no_template (the template study gives the marker count).
+   * - O2
+     - Without a keeper, X stayed at 0.53 to 1.06 V after 100 us at ss (VM 0.58 V) because the off precharge pMOS
+       leaks it up as fast as the off PDN leaks it down. The removed keeper contact passed.
+     - high
+     - Taken as B3 (off inputs at 10% of VDD), in place of the 100 nA sink first proposed.
+     - open: the hold bench and the keeper-contact fault
+   * - O3
+     - With br_hsinv_1 after every stage, the 4-deep evaluate ratio to the kit chain (283 ps at tt) was 1.1 with
+       0.74 um PDN devices and 0.78 at 2 um, while the template fits an nMOS finger of about 0.96 um.
+     - medium
+     - The output inverter is sized with the stack in the chain4 study, which must show a schematic ratio of 0.72 or
+       less at tt and ss before any domino cell is drawn.
+     - open: the chain4 sizing sweep and ``rate chain4`` (next issue, br_dand2_f1)
+   * - O4
+     - signoff finds no storage group in a cell such as CLK & A & B and only notes setup_rising and hold_falling as
+       not simulated. A table that is off by 2x, edge-swapped or missing would pass CI.
+     - medium
+     - ``char`` finds each constraint by bisection, and our own test re-simulates one point of each kind at the stated
+       value and 30% short of it, with failing cases for 2x, a swapped edge and a missing group.
+     - open: ``char`` and its constraint re-simulation test
+   * - O5
+     - With the legal set ``CLK | !(A & B)`` the state CLK = A = B = 1 has no legal move, so signoff reaches neither
+       the evaluate nor the precharge arc of br_dand2_u1.
+     - medium, later cell
+     - As L3.
+     - open: the footless bench and signoff's vectors for br_dand2_u1
+   * - L1
+     - When a planted fault breaks the wiring match, extraction keeps no schematic names for unlabelled inner nets. A
+       bench probing X then stops with "no such vector", which counts as an error and not as a catch.
+     - high
+     - Plain Metal1 labels on X, X_H, X_L and every internal PDN node, and benches reach only labelled nets.
+     - Partly. The inner-label rule is in the plan's Template section. Open: the benches, and ``signoff run --only
+       faults`` catching the keeper and internal-precharge faults by their spec rows.
+   * - L2
+     - br_dmux4_f1's selects came through br_hsinv_2 alone. With a == b, p = 0 and q = 1 the inverted select on q is
+       still high at CLK rise while eq evaluates, so the q branch discharges X and y = 1.
+     - high
+     - No odd inversion between domino stages ('Part 9: Dynamic CMOS', section Domino logic). A kit inverter followed
+       by br_hsinv_2 buffers the select.
+     - open: the demo block (an Icarus gate-level run with a == b, p = 0, q = 1 expecting y = 0 and no X, and OpenSTA
+       with no non-rising violation at the mux)
+   * - L3
+     - With inputs high as CLK falls, X of br_dand2_u1 sat at 0.18 V with 171 uA through the gate. In an f1 to u1 pair
+       at ss, Y fell 238 ps after CLK instead of 112 ps, so an arc from CLK alone is 2.1x early.
+     - high, later cell
+     - Data-fall arcs while CLK is low, a CLK-fall arc with inputs low, no inputs-high constraint, signoff vectors in
+       domino order with the race state ``?``, and our own f1 to u1 bench within 5% or 2 ps of OpenSTA.
+     - open: the footless bench at tt and ss, with a case 10% past the limit that must fail
+   * - L4
+     - With 1 to 4 um PDN devices and no internal precharge, X of br_dand4_f1 stayed at 0.77 V or more at ss
+       (VM 0.58 V) and 1.07 V at tt. The share row would pass with the precharge device deleted.
+     - high, later cell
+     - Size br_dand4_f1 for speed, then run the share study with and without the internal precharge before drawing. A
+       fault that still escapes is a listed miss with its margins, and no capacitance is added.
+     - open: the share bench and br_dand4_f1
+   * - L5
+     - As O2. X crossed VM only with one input on and a PDN about 1.8 times the precharge pMOS width.
+     - medium
+     - As B3.
+     - open: the hold bench and the keeper-contact fault
+   * - B1
+     - 5 x 5 grids with 8-step bisections need about 29,200 transients for both corners, and characterisation alone 53
+       to 130 minutes on 2 cores. A 100 us hold transient at a 10 ps step did not finish in 10 minutes.
+     - high
+     - Constraint tables of 2 x 2 with at most 6 steps, windows and steps sized per point, a 10 ns largest step for
+       long benches, and 8,000 transients for both corners. Every stage prints its time and transient count.
+     - open: CI stage table under ``taskset -c 0,1`` once char exists (empty HOME, under 60 minutes)
+   * - B2
+     - Against the kit chain's 266 ps (tt) and 432 ps (ss) the 4-deep ratio stayed at 0.82 to 0.91 at tt with 1 fF of
+       wiring on X and Y, whatever the stack and foot. br_hsinv_1 switches only 36 mV above sg13g2_inv_1.
+     - high
+     - The chain4 study sizes the output inverter (a 2.24 um pMOS gave 0.70 to 0.72 at tt, 0.67 to 0.70 at ss) and the
+       foot (about twice the PDN). br_dand2_f1 grows to about 5 um (sg13g2_and2_1 is 2.40 um).
+     - open: the chain4 sizing sweep, ``rate chain4`` and the rate_eval row at tt and ss (next issue, br_dand2_f1)
+   * - B3
+     - With A = B = 0 at ss and 125 C and no keeper, X settled at 0.87 to 1.07 V at 100 us and at 2 ms. At X = 0.6 V
+       the off 2-stack leaks 38 pA down and the off 0.42 um precharge pMOS 92 pA up.
+     - high
+     - Every PDN-off state, each off input at the stated low level of 10% of VDD (0.108 V at ss). X then crossed VM in
+       1.3 to 3.6 us without a keeper and held 1.080 V with one ('Part 9: Dynamic CMOS', section Keepers).
+     - open: the hold bench and the keeper-contact fault, with a tcltest case on a no-keeper netlist fixture
+   * - B4
+     - In domino order br_dand4_f1 without internal precharge kept a margin of +0.36 to +0.43 V at ss. With B and C
+       high through precharge and A rising the margin was -0.19 to +0.04 V, against +0.50 V with the precharge.
+     - high
+     - Both families of sequences, nodes discharged by a real evaluate in the cycle before (an initial condition fails
+       the clean cell too). If the droop without the internal precharge does not cross VM at tt and ss, the miss is
+       listed.
+     - open: the share bench and br_dand4_f1 (share_dand4_f1 clean and under the fault)
+   * - LOW1
+     - Magic exits 0 on a missing or garbled .mag and writes an empty cell.
+     - low
+     - ``views`` reads Magic's log ("format error", "couldn't be read", "Creating new cell") and checks that the GDS
+       holds the cell's devices.
+     - tests/views.test (views refuses an unknown cell, a missing .mag, a garbled .mag and a missing Magic with a
+       non-zero exit and a message naming the cause, and a good cell's GDS holds the schematic's device count)
+   * - LOW2
+     - The relabelled precharge arc is caught by the liberty check, not arcs.
+     - low
+     - The planted fault "precharge arc labelled rise" names liberty as the check that must fail.
+     - open: the planted fault run once ``char`` writes Liberty
+
+Second review
+-------------
+
+A later reading of the plan found five more cases in characterisation and the Verilog models. Nothing was
+simulated, and every case concerns a part not built yet, so each stands in signoff/pending under its key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 16 36 16
+
+   * - case
+     - where in the plan
+     - rule the part must follow
+     - status
+   * - setup_rising and hold_falling, measured from the next rise and the last fall, pass a data fall launched by a
+       rising-edge flop. With br_dbuf_f1 fed from a kit flop at a 1 ns period, A falls in mid-evaluate, 0.15 ns after
+       CLK rises.
+     - Characterisation, the non-rising constraint
+     - A data fall launched on CLK's rising edge is checked against that same edge, by a no-change or zero-cycle check
+       or by a shipped SDC exception. A test shows OpenSTA reporting a violation from a kit flop to br_dbuf_f1.
+     - not built yet, plan:review2:1
+   * - A constraint judged on Y's final value accepts a point where Y pulses high during evaluate and falls back. That
+       pulse fires the next domino stage, which cannot recover before precharge.
+     - Characterisation, the bisection on the output's final value
+     - A bisection point that should give Y = 0 fails if Y exceeds 10% of VDD at any time during evaluate. The
+       re-simulation test uses the same criterion.
+     - not built yet, plan:review2:2
+   * - Nothing checks that a gate finishes precharge while CLK is low or evaluate while CLK is high. A short low phase
+       or a data rise just before CLK falls passes timing.
+     - Characterisation, the table of Liberty groups
+     - A characterised min_pulse_width_low on CLK, and setup_falling with rise_constraint tables on every data pin.
+     - not built yet, plan:review2:3
+   * - hold_falling depends on how long the bench held CLK high, because that sets how far X had fallen before
+       precharge. The figure then describes the bench and not the cell.
+     - Characterisation, the non-rising constraint
+     - hold_falling is characterised with the input rising at the latest time that still evaluates before CLK falls,
+       and no value below zero is written.
+     - not built yet, plan:review2:4
+   * - The footless cell's Verilog precharges on CLK falling, but br_dand2_u1 holds Y high until its inputs fall (L3),
+       so a gate-level run hides too short a precharge.
+     - Characterisation, the Verilog model
+     - In ``_u`` models Y falls only when CLK is low and the pull-down no longer conducts, and if CLK rises first Y
+       goes to X. A test drives a chain with too short a precharge.
+     - not built yet, plan:review2:5

@@ -1,0 +1,184 @@
+namespace eval brdyn {
+    variable template_sites 32
+
+    # lines in Magic's log that mean the layout was not read or not written as drawn
+    variable magic_faults {
+        "format error"
+        "couldn't be read"
+        "Creating new cell"
+        "Calma output error"
+        "No such file"
+    }
+}
+
+# TEMPLATE
+
+proc brdyn::template_current {} {
+    variable template_sites
+    set gds [path build template brdyn_template.gds]
+    set last [path build template brdyn_tpl_$template_sites.mag]
+    if {![file exists $gds] || ![file exists $last]} {
+        return 0
+    }
+    return [expr {[file mtime $gds] >= [file mtime [path klayout template.py]]}]
+}
+
+proc brdyn::template {} {
+    variable template_sites
+    variable magicrc
+    if {[template_current]} {
+        return
+    }
+    set folder [fresh_folder template]
+    set gds [file join $folder brdyn_template.gds]
+    run [file join $folder template.log] [tool klayout] -b -r [path klayout template.py] \
+        -rd out=$gds -rd sites=$template_sites
+    if {![file exists $gds]} {
+        fail "KLayout wrote no template (log build/template/template.log)"
+    }
+
+    # GDS_FILE in each .mag must be absolute, or Magic drops the strips when the cell is loaded from elsewhere
+    set script [file join $folder read.tcl]
+    write_file $script [join [list \
+        "gds readonly true" \
+        "gds read [list $gds]" \
+        "foreach name \[cellname list allcells\] \{" \
+        "    if {\[string match brdyn_tpl_* \$name\]} { load \$name; save [list $folder]/\$name }" \
+        "\}" \
+        "quit -noprompt" ""] \n]
+    set log [file join $folder magic.log]
+    with_folder $folder {
+        run $log [tool magic] -dnull -noconsole -rcfile [pdk_file $magicrc] $script
+    }
+    check_magic_log $log
+    if {![template_current]} {
+        fail "Magic wrote no template cells (log build/template/magic.log)"
+    }
+}
+
+proc brdyn::with_folder {folder body} {
+    set here [pwd]
+    cd $folder
+    try {
+        uplevel 1 $body
+    } finally {
+        cd $here
+    }
+}
+
+# MAGIC
+
+proc brdyn::check_magic_log {log} {
+    variable magic_faults
+    if {![file readable $log]} {
+        fail "no Magic log $log"
+    }
+    set text [read_file $log]
+    foreach fault $magic_faults {
+        if {[string first $fault $text] >= 0} {
+            set line [lsearch -inline [split $text \n] *$fault*]
+            fail "Magic: [string trim $line] (log [relative $log])"
+        }
+    }
+    if {[string first "VIEWS WRITTEN" $text] < 0 && [string match */views/* $log]} {
+        fail "Magic stopped before writing the views (log [relative $log])"
+    }
+}
+
+proc brdyn::relative {file} {
+    variable root
+    set prefix $root/
+    if {[string first $prefix $file] == 0} {
+        return [string range $file [string length $prefix] end]
+    }
+    return $file
+}
+
+proc brdyn::magic_views {cell} {
+    variable magicrc
+    set mag [path cells $cell $cell.mag]
+    if {![file exists $mag]} {
+        fail "no layout cells/$cell/$cell.mag"
+    }
+    if {![file readable $mag]} {
+        fail "layout cells/$cell/$cell.mag cannot be read"
+    }
+    set magic [tool magic]
+    set rc [pdk_file $magicrc]
+
+    set folder [fresh_folder run views $cell]
+    set gds [path build gds $cell.gds]
+    set lef [path build lef $cell.lef]
+    file mkdir [file dirname $gds] [file dirname $lef]
+    file delete -force $gds $lef
+    set script [file join $folder views.tcl]
+    write_file $script [join [list \
+        "crashbackups stop" \
+        "addpath [list [path build template]]" \
+        "load [list [file rootname $mag]]" \
+        "select top cell" \
+        "gds write [list $gds]" \
+        "lef write [list $lef] -nomaster" \
+        "puts {VIEWS WRITTEN}" \
+        "quit -noprompt" ""] \n]
+    set log [file join $folder magic.log]
+    with_folder $folder {
+        run $log $magic -dnull -noconsole -rcfile $rc $script
+    }
+    check_magic_log $log
+    foreach file [list $gds $lef] {
+        if {![file exists $file] || [file size $file] == 0} {
+            fail "Magic wrote no [relative $file] (log [relative $log])"
+        }
+    }
+    check_gds $cell $gds $folder
+}
+
+# The GDS must hold every gate of the schematic and the template's pSD strips.
+proc brdyn::check_gds {cell gds folder} {
+    set log [file join $folder devices.log]
+    run $log [tool klayout] -b -r [path klayout gds_devices.py] -rd gds=$gds -rd cell=$cell
+    set text [read_file $log]
+    if {![regexp -line {^devices (\d+)$} $text -> found]} {
+        fail "no device count for $cell (log [relative $log])"
+    }
+    set wanted [schematic_devices $cell]
+    if {$found != $wanted} {
+        fail "build/gds/$cell.gds holds $found devices, the schematic $wanted"
+    }
+    if {![regexp -line {^template brdyn_tpl_\d+ (\d+)$} $text -> strips] || $strips != 2} {
+        fail "build/gds/$cell.gds lacks the template's pSD strips (log [relative $log])"
+    }
+    return $found
+}
+
+# EXTRACTION
+
+proc brdyn::extract {cells} {
+    variable config
+    set folder [path build run extract]
+    file mkdir $folder
+    set log [file join $folder [join $cells _].log]
+    foreach cell $cells {
+        file delete -force [path build extracted $cell.spice]
+    }
+    with_folder [path] {
+        run $log [tool signoff] extract $config {*}$cells
+    }
+    foreach cell $cells {
+        set netlist [path build extracted $cell.spice]
+        if {![file readable $netlist]
+                || ![regexp -line "^\\.subckt $cell\\M" [read_file $netlist]]} {
+            fail "signoff extract wrote no netlist for $cell (log [relative $log])"
+        }
+    }
+}
+
+proc brdyn::command_views {cell} {
+    known_cell $cell
+    template
+    magic_views $cell
+    extract [list $cell]
+    say "views $cell: build/gds/$cell.gds, build/lef/$cell.lef, build/extracted/$cell.spice"
+    return 0
+}

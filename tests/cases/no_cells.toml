@@ -1,0 +1,4 @@
+include = "signoff/brdyn.limits.toml"
+
+[library]
+layout = "cells/{cell}/{cell}.mag"

@@ -1,0 +1,49 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set repository [file dirname [file dirname [file normalize [info script]]]]
+source [file join $repository tcl brdyn.tcl]
+source [file join $repository tcl views.tcl]
+source [file join $repository tcl commands.tcl]
+
+# SCRATCH COPIES
+
+# A copy of the product files under build/test, so that a test can damage it.
+proc scratch {name} {
+    global repository
+    set copy [file join $repository build test $name]
+    file delete -force $copy
+    file mkdir $copy
+    foreach part {brdyn.tcl tcl klayout signoff cells tests} {
+        file copy [file join $repository $part] $copy
+    }
+    return $copy
+}
+
+# Runs brdyn in a folder; returns the exit status and everything printed.
+proc brdyn_in {folder args} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec [info nameofexecutable] brdyn.tcl {*}$args < /dev/null 2>@1} output options]
+    cd $here
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    return [list $status $output]
+}
+
+# A folder of links to every tool on PATH but the ones named.
+proc path_without {folder tools} {
+    file mkdir $folder
+    foreach tool {klayout magic signoff timeout nproc netgen} {
+        if {$tool in $tools} {
+            continue
+        }
+        set found [auto_execok $tool]
+        if {$found ne ""} {
+            file link -symbolic [file join $folder $tool] [lindex $found 0]
+        }
+    }
+    return $folder
+}

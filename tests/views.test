@@ -1,0 +1,94 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# REFUSALS
+
+test views-unknown-cell {views refuses a cell the library does not list} -body {
+    brdyn_in $repository views nokit_inv_1
+} -match glob -result {1 {*unknown cell 'nokit_inv_1'*}}
+
+test views-no-cell {views wants exactly one cell} -body {
+    brdyn_in $repository views
+} -match glob -result {2 {*views takes one cell*}}
+
+test views-missing-mag {views refuses a cell whose layout is missing} -setup {
+    set copy [scratch missing_mag]
+    file delete [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+} -body {
+    brdyn_in $copy views br_hsinv_1
+} -match glob -result {1 {*no layout cells/br_hsinv_1/br_hsinv_1.mag*}}
+
+test views-garbled-mag {views refuses a layout Magic cannot parse, though Magic exits 0} -setup {
+    set copy [scratch garbled_mag]
+    file copy -force [file join $repository tests cases garbled.mag] \
+        [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+} -body {
+    brdyn_in $copy views br_hsinv_1
+} -match glob -result {1 {*Magic: File br_hsinv_1 contained format error*}}
+
+test views-no-magic {views refuses to run without Magic} -setup {
+    set copy [scratch no_magic]
+    set bin [path_without [file join $copy bin] magic]
+    set saved $::env(PATH)
+    set ::env(PATH) $bin
+} -body {
+    brdyn_in $copy views br_hsinv_1
+} -cleanup {
+    set ::env(PATH) $saved
+} -match glob -result {1 {*magic not found on PATH*}}
+
+test views-no-template {views refuses a layout that does not place the template's pSD strips} -setup {
+    set copy [scratch no_template]
+    file copy -force [file join $repository tests cases no_template br_hsinv_1.mag] \
+        [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+} -body {
+    brdyn_in $copy views br_hsinv_1
+} -match glob -result {1 {*lacks the template's pSD strips*}}
+
+test views-device-short {views refuses a GDS with one device fewer than the schematic} -setup {
+    set copy [scratch device_short]
+    file copy -force [file join $repository tests cases extra_device.spice] \
+        [file join $copy cells br_hsinv_1 br_hsinv_1.spice]
+} -body {
+    brdyn_in $copy views br_hsinv_1
+} -match glob -result {1 {*holds 2 devices, the schematic 3*}}
+
+# GOOD CELL
+
+test views-good-cell {views of br_hsinv_1 writes GDS, LEF and netlist, with the schematic's devices} -setup {
+    set copy [scratch good_cell]
+} -body {
+    lassign [brdyn_in $copy views br_hsinv_1] status output
+    set log [brdyn::read_file [file join $copy build run views br_hsinv_1 devices.log]]
+    regexp -line {^devices (\d+)$} $log -> devices
+    list $status $devices [brdyn::schematic_devices br_hsinv_1] \
+        [file exists [file join $copy build lef br_hsinv_1.lef]] \
+        [file exists [file join $copy build extracted br_hsinv_1.spice]]
+} -result {0 2 2 1 1}
+
+# SCHEMATIC COUNT
+
+test schematic-fingers {fingers and multiples count as devices} -setup {
+    set copy [scratch fingers]
+    file copy -force [file join $repository tests cases fingers.spice] \
+        [file join $copy cells br_hsinv_1 br_hsinv_1.spice]
+    set saved $brdyn::root
+    set brdyn::root $copy
+} -body {
+    brdyn::schematic_devices br_hsinv_1
+} -cleanup {
+    set brdyn::root $saved
+} -result 7
+
+test schematic-empty {a schematic with no kit device is refused} -setup {
+    set copy [scratch empty_schematic]
+    brdyn::write_file [file join $copy cells br_hsinv_1 br_hsinv_1.spice] \
+        ".subckt br_hsinv_1 A Y VDD VSS\nR1 A Y 1k\n.ends\n"
+    set saved $brdyn::root
+    set brdyn::root $copy
+} -body {
+    brdyn::schematic_devices br_hsinv_1
+} -cleanup {
+    set brdyn::root $saved
+} -returnCodes error -match glob -result {*has no sg13_lv device*}
+
+cleanupTests
