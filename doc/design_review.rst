@@ -24,7 +24,8 @@ step is open, and it stands in signoff/pending until that step exists and passes
        with the full-width pSD strips, read into Magic after ``gds readonly true``. NWell is painted in each cell.
      - CI's ``signoff run signoff/brdyn.toml`` (abutment item rows_3.78um, br_hsinv_1 beside itself and three kit
        cells, zero pSD.b in the kit's maximal deck), and ``signoff run ... --only drc,abutment`` on the same cell
-       without its template subcell, kept as tests/cases/no_template (the template study gives the marker count).
+       without its template subcell, kept as tests/cases/no_template (57 pSD.b, in the template note). ``views``
+       compares every cell's rails, taps, pSD and NWell at both sides with sg13g2_inv_1 (tests/template.test).
    * - O2
      - Without a keeper, X stayed at 0.53 to 1.06 V after 100 us at ss (VM 0.58 V) because the off precharge pMOS
        leaks it up as fast as the off PDN leaks it down. The removed keeper contact passed.
@@ -159,8 +160,8 @@ simulated, and every case concerns a part not built yet, so each stands in signo
      - Characterisation, the table of Liberty groups
      - A characterised min_pulse_width_low on CLK, and setup_falling with rise_constraint tables on every data pin.
      - not built yet, plan:review2:3
-   * - hold_falling depends on how long the bench held CLK high, because that sets how far X had fallen before
-       precharge. The figure then describes the bench and not the cell.
+   * - Measured from CLK falling, hold_falling carries the bench's clock width. With CLK high for 2 ns it comes out
+       near -1.95 ns, and at a 0.5 ns high phase it then accepts a pulse on A too short to discharge X.
      - Characterisation, the non-rising constraint
      - hold_falling is characterised with the input rising at the latest time that still evaluates before CLK falls,
        and no value below zero is written.

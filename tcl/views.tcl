@@ -1,5 +1,7 @@
 namespace eval brdyn {
     variable template_sites 32
+    variable kit_gds {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds}
+    variable kit_template_cell sg13g2_inv_1
 
     # lines in Magic's log that mean the layout was not read or not written as drawn
     variable magic_faults {
@@ -132,6 +134,57 @@ proc brdyn::magic_views {cell} {
         }
     }
     check_gds $cell $gds $folder
+    check_template $cell $gds $folder
+}
+
+# TEMPLATE NUMBERS
+
+proc brdyn::template_numbers {gds cell log} {
+    run $log [tool klayout] -b -r [path klayout template_numbers.py] -rd gds=$gds -rd cell=$cell
+    set numbers [dict create]
+    foreach line [split [string trim [read_file $log]] \n] {
+        if {![regexp {^(\w+) = (.+)$} $line -> key value]} {
+            fail "unreadable line '$line' (log [relative $log])"
+        }
+        dict set numbers $key $value
+    }
+    foreach key {width height metal1_left nwell_overhang psd_overhang} {
+        if {![dict exists $numbers $key]} {
+            fail "no $key for $cell (log [relative $log])"
+        }
+    }
+    return $numbers
+}
+
+# Rails, taps, pSD and NWell must meet the cell's sides exactly as the kit's inverter does.
+proc brdyn::template_differences {kit ours} {
+    set differences {}
+    foreach key [lsort -unique [concat [dict keys $kit] [dict keys $ours]]] {
+        if {$key eq "width"} {
+            continue
+        }
+        if {![dict exists $kit $key] || ![dict exists $ours $key]
+                || [dict get $kit $key] ne [dict get $ours $key]} {
+            lappend differences $key
+        }
+    }
+    return $differences
+}
+
+proc brdyn::check_template {cell gds folder} {
+    variable kit_gds
+    variable kit_template_cell
+    set kit [template_numbers [pdk_file $kit_gds] $kit_template_cell [file join $folder kit_template.log]]
+    set ours [template_numbers $gds $cell [file join $folder template.log]]
+    set width [dict get $ours width]
+    set sites [expr {round($width / 0.48)}]
+    if {abs($sites * 0.48 - $width) > 0.0005} {
+        fail "$cell is $width um wide, not a whole number of 0.48 um sites"
+    }
+    set differences [template_differences $kit $ours]
+    if {[llength $differences] > 0} {
+        fail "$cell differs from the template at [join $differences {, }] (log [relative $folder]/template.log)"
+    }
 }
 
 # The GDS must hold every gate of the schematic and the template's pSD strips.

@@ -1,0 +1,88 @@
+Row template
+============
+
+Every brdyn cell sits in a row of sg13g2_stdcell and must meet the kit's cells at both sides exactly as
+they meet each other. We take the template from sg13g2_inv_1. ``views`` reads the same numbers from the
+kit's GDS and from each cell it writes (klayout/template_numbers.py) and refuses a cell whose rails, taps,
+pSD or NWell differ from the inverter's at either side, or whose width is not a whole number of sites.
+
+Numbers
+-------
+
+All values are in um, from the test ``template-kit-inverter`` in tests/template.test, which reads
+sg13g2_inv_1 from the kit's GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - height, site
+     - 3.78, CoreSite 0.48 x 3.78, widths a multiple of 0.48
+   * - VSS rail
+     - Metal1, y -0.22 to 0.22, full width
+   * - VDD rail
+     - Metal1, y 3.56 to 4.00, full width
+   * - substrate tap
+     - Activ y -0.15 to 0.15 under pSD y -0.18 to 0.18
+   * - well tap
+     - Activ y 3.63 to 3.93 in NWell
+   * - NWell
+     - y 1.75 to 4.17, 0.24 past each side
+   * - pSD over the pMOS
+     - y 1.76 to 3.60, 0.07 past each side
+   * - boundary
+     - prBoundary (189/4) from 0,0 to width,3.78
+
+Every cell carries both taps, with a contact every 0.48 um starting at x = 0.16, so no tap cell is needed.
+Signal pins are Metal1 shapes labelled as ports in the top cell and centred on the 0.48 um grid where
+they fit.
+
+pSD strips
+----------
+
+Magic's IHP technology has no pSD layer. Its GDS output grows pSD from p-diffusion (0.18 um), pMOS
+channels (0.30 um) and taps (0.03 um), which leaves notches under the 0.31 um of pSD.b where a cell meets
+the kit's full-width strip. We therefore keep the strips in a template subcell of our own,
+``brdyn_tpl_N`` for a cell N sites wide. klayout/template.py writes the cells for 1 to 32 sites into
+build/template/brdyn_template.gds, and ``views`` reads them into Magic after ``gds readonly true``, so
+Magic copies their records into every GDS it writes. NWell is an ordinary Magic layer and is painted in
+each cell.
+
+Each cell's .mag places its template at the origin with ``use brdyn_tpl_N template
+../../build/template``. The template .mag files hold the absolute path of the template GDS, because
+Magic 8.3.629 looks for a relative one from its working folder and otherwise writes the cell without
+the strips, with only a "Calma output error" in its log. ``views`` fails on that line and checks that the
+written GDS holds both strips.
+
+Magic's ``mask-hints`` on PSD would draw the strip from a cell property, but Magic 8.3.629 writes the
+MASKHINTS_PSD property into the .mag with its value empty, so the strip is lost once the cell is
+reloaded. We did not use it.
+
+Drawing rules that keep the grown pSD inside the strip:
+
+- p-diffusion between y 2.06 (0.31 um inside NWell, NW.c) and 3.42 (0.18 um inside the strip)
+- pMOS channels between y 2.06 and 3.30 (0.30 um inside the strip)
+- n-diffusion below y 1.44 (0.31 um from NWell, NW.d)
+
+Abutment run
+------------
+
+We ran ``signoff run signoff/brdyn.toml --only drc,abutment`` on br_hsinv_1 twice, with its template
+and on a copy without it (tests/cases/no_template/br_hsinv_1.mag, the same .mag less the ``use``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - drc
+     - abutment, 15 junctions in 5 rows with kit cells
+   * - with brdyn_tpl_3
+     - pass
+     - pass, zero pSD.b
+   * - without a template
+     - pass
+     - fail, 57 pSD.b markers in the kit's maximal deck
+
+The cell alone is clean either way, so only the abutment run shows the fault. CI runs the first line in
+every ``signoff run``.

@@ -1,0 +1,64 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set kit_gds [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $brdyn::kit_gds]
+file mkdir [file join $repository build test logs]
+proc log_file {name} {
+    global repository
+    return [file join $repository build test logs $name.log]
+}
+
+# KIT NUMBERS
+
+test template-kit-inverter {sg13g2_inv_1 gives the plan's template numbers} -body {
+    set numbers [brdyn::template_numbers $kit_gds sg13g2_inv_1 [log_file kit_inv_1]]
+    dict remove $numbers metal1_right activ_right psd_right nwell_right
+} -result [dict create width 1.440 height 3.780 \
+    metal1_left {-0.220:0.220 3.560:4.000} activ_left {-0.150:0.150 3.630:3.930} \
+    psd_left {-0.180:0.180 1.760:3.600} psd_overhang {0.070 0.070} \
+    nwell_left 1.750:4.170 nwell_overhang {0.240 0.240}]
+
+test template-missing-cell {a cell that is not in the GDS is an error} -body {
+    brdyn::template_numbers $kit_gds nokit_inv_1 [log_file missing_cell]
+} -returnCodes error -match glob -result {*klayout exited with status 1*}
+
+test template-garbled-gds {a file that is no GDS is an error} -body {
+    brdyn::template_numbers [file join $repository tests cases garbled.gds] br_hsinv_1 [log_file garbled]
+} -returnCodes error -match glob -result {*klayout exited with status 1*}
+
+# COMPARISON
+
+test template-differences-both-orders {a difference is found whichever side holds the odd value} -body {
+    set kit [dict create width 1.44 height 3.78 nwell_overhang {0.240 0.240}]
+    set ours [dict create width 2.40 height 3.78 nwell_overhang {0.240 0.235}]
+    list [brdyn::template_differences $kit $ours] [brdyn::template_differences $ours $kit]
+} -result {nwell_overhang nwell_overhang}
+
+test template-differences-missing-key {a number on one side only is a difference} -body {
+    set kit [dict create width 1.44 height 3.78 psd_left {-0.180:0.180}]
+    set ours [dict create width 1.44 height 3.78]
+    list [brdyn::template_differences $kit $ours] [brdyn::template_differences $ours $kit]
+} -result {psd_left psd_left}
+
+test template-width-ignored {the width may differ, since cells are wider than the inverter} -body {
+    brdyn::template_differences [dict create width 1.44 height 3.78] [dict create width 4.80 height 3.78]
+} -result {}
+
+# LAYOUTS JUST PAST THE TEMPLATE
+
+test template-short-nwell {views refuses NWell 5 nm short of the template on one side} -setup {
+    set copy [scratch short_nwell]
+    file copy -force [file join $repository tests cases short_nwell br_hsinv_1.mag] \
+        [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+} -body {
+    brdyn_in $copy views br_hsinv_1
+} -match glob -result {1 {*differs from the template at nwell_overhang*}}
+
+test template-odd-width {views refuses a boundary 5 nm off the site grid} -setup {
+    set copy [scratch odd_width]
+    file copy -force [file join $repository tests cases odd_width br_hsinv_1.mag] \
+        [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+} -body {
+    brdyn_in $copy views br_hsinv_1
+} -match glob -result {1 {*is 1.445 um wide, not a whole number of 0.48 um sites*}}
+
+cleanupTests

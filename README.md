@@ -1,0 +1,60 @@
+# brdyn
+
+brdyn is a library of footed and footless domino cells for IHP SG13G2 at 1.2 V. The cells sit in rows
+that abut sg13g2_stdcell, are sized for the highest clock that a domino path holds after extraction, and
+come with Liberty and Verilog models that show the precharge race and the rule that data may only rise
+during evaluate. The circuits follow 'Part 9: Dynamic CMOS' (Yngvar Berg).
+
+Each cell is drawn in Magic on the kit's template, taken from sg13g2_inv_1: height 3.78 um on CoreSite,
+Metal1 rails, a substrate and a well tap in every cell, and full-width NWell and pSD strips. Magic cannot
+draw pSD, so the strips come from a template subcell of our own that KLayout writes (doc/template.rst).
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| br_hsinv_1 | Y = !A, high-skew inverter | drawn and signed off for drc, abutment, lvs, pex, lef and original |
+
+The rest of the plan's cells, benches and faults are listed in signoff/pending.
+
+## Tools
+
+The flow needs Magic 8.3, Netgen, KLayout, ngspice, tclsh 8.6 with tcltest, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command on the machine. `signoff run signoff/brdyn.toml` judges
+everything the project builds. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means every failure is listed in signoff/pending.
+
+## Use
+
+On a fresh machine, from the repository root:
+
+```
+tclsh brdyn.tcl all     # views of every cell
+tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed"
+```
+
+| command | does |
+|---|---|
+| `views CELL` | Magic writes build/gds/CELL.gds and build/lef/CELL.lef from cells/CELL/CELL.mag, then `signoff extract` writes build/extracted/CELL.spice |
+| `check CELL` | `signoff run --only drc,lvs` for that cell alone |
+| `all` | `views` of every cell listed in signoff/brdyn.toml, in parallel |
+| `publish` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/ for a commit |
+| `test` | the tcltest files under tests/ |
+
+`char`, `share`, `hold`, `rate`, `effort` and `block` are not built yet and are refused as unknown.
+Every command writes under build/ alone, except `publish`. CI never runs `publish`, so signoff's rebuilt
+check compares the committed LEF with a fresh one.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| cells/CELL/ | the .mag layout, the schematic for LVS (written by hand, never from the layout) and the Verilog behaviour |
+| klayout/ | KLayout Python: the template writer, the GDS device count and the template numbers |
+| tcl/ | the Tcl behind brdyn.tcl |
+| lef/ | LEF abstracts, committed by `publish` |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltest files, with cases/ written here and fixtures/ from elsewhere |
+| doc/ | datasheet, row template, design review and timing model rules |
+
+The specification's limits in signoff/brdyn.limits.toml are locked and copied unchanged.
