@@ -84,5 +84,6 @@ and on a copy without it (tests/cases/no_template/br_hsinv_1.mag, the same .mag 
      - pass
      - fail, 57 pSD.b markers in the kit's maximal deck
 
-The cell alone is clean either way, so only the abutment run shows the fault. CI runs the first line in
-every ``signoff run``.
+The cell alone is clean either way, so only the abutment run shows the fault. Every ``signoff run`` in
+CI makes both runs, the second as the planted fault no_template (tests/faults/no_template.patch), which
+must fail abutment.
