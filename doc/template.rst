@@ -3,7 +3,7 @@ Row template
 
 Every brdyn cell sits in a row of sg13g2_stdcell and must meet the kit's cells at both sides exactly as
 they meet each other. We take the template from sg13g2_inv_1. ``views`` reads the same numbers from the
-kit's GDS and from each cell it writes (klayout/template_numbers.py) and refuses a cell whose rails, taps,
+kit's GDS and from each cell it writes (klayout/cell_report.py) and refuses a cell whose rails, taps,
 pSD or NWell differ from the inverter's at either side, or whose width is not a whole number of sites.
 
 Numbers

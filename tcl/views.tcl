@@ -27,7 +27,6 @@ proc brdyn::template_current {} {
 
 proc brdyn::template {} {
     variable template_sites
-    variable magicrc
     if {[template_current]} {
         return
     }
@@ -40,19 +39,12 @@ proc brdyn::template {} {
     }
 
     # GDS_FILE in each .mag must be absolute, or Magic drops the strips when the cell is loaded from elsewhere
-    set script [file join $folder read.tcl]
-    write_file $script [join [list \
+    magic_run $folder read [list \
         "gds readonly true" \
         "gds read [list $gds]" \
         "foreach name \[cellname list allcells\] \{" \
         "    if {\[string match brdyn_tpl_* \$name\]} { load \$name; save [list $folder]/\$name }" \
-        "\}" \
-        "quit -noprompt" ""] \n]
-    set log [file join $folder magic.log]
-    with_folder $folder {
-        run $log [tool magic] -dnull -noconsole -rcfile [pdk_file $magicrc] $script
-    }
-    check_magic_log $log
+        "\}"]
     if {![template_current]} {
         fail "Magic wrote no template cells (log build/template/magic.log)"
     }
@@ -82,8 +74,8 @@ proc brdyn::check_magic_log {log} {
             fail "Magic: [string trim $line] (log [relative $log])"
         }
     }
-    if {[string first "VIEWS WRITTEN" $text] < 0 && [string match */views/* $log]} {
-        fail "Magic stopped before writing the views (log [relative $log])"
+    if {[string first "MAGIC DONE" $text] < 0} {
+        fail "Magic stopped before the end of its script (log [relative $log])"
     }
 }
 
@@ -96,8 +88,19 @@ proc brdyn::relative {file} {
     return $file
 }
 
-proc brdyn::magic_views {cell} {
+# Runs a Magic script in batch with the kit's technology and reads its log.
+proc brdyn::magic_run {folder name lines} {
     variable magicrc
+    set script [file join $folder $name.tcl]
+    write_file $script [join [concat $lines [list "puts {MAGIC DONE}" "quit -noprompt" ""]] \n]
+    set log [file join $folder $name.log]
+    with_folder $folder {
+        run $log [tool magic] -dnull -noconsole -rcfile [pdk_file $magicrc] $script
+    }
+    check_magic_log $log
+}
+
+proc brdyn::magic_views {cell} {
     set mag [path cells $cell $cell.mag]
     if {![file exists $mag]} {
         fail "no layout cells/$cell/$cell.mag"
@@ -105,62 +108,67 @@ proc brdyn::magic_views {cell} {
     if {![file readable $mag]} {
         fail "layout cells/$cell/$cell.mag cannot be read"
     }
-    set magic [tool magic]
-    set rc [pdk_file $magicrc]
+    tool magic
 
     set folder [fresh_folder run views $cell]
     set gds [path build gds $cell.gds]
     set lef [path build lef $cell.lef]
     file mkdir [file dirname $gds] [file dirname $lef]
     file delete -force $gds $lef
-    set script [file join $folder views.tcl]
-    write_file $script [join [list \
+    magic_run $folder magic [list \
         "crashbackups stop" \
         "addpath [list [path build template]]" \
         "load [list [file rootname $mag]]" \
         "select top cell" \
         "gds write [list $gds]" \
-        "lef write [list $lef] -nomaster" \
-        "puts {VIEWS WRITTEN}" \
-        "quit -noprompt" ""] \n]
-    set log [file join $folder magic.log]
-    with_folder $folder {
-        run $log $magic -dnull -noconsole -rcfile $rc $script
-    }
-    check_magic_log $log
+        "lef write [list $lef] -nomaster"]
     foreach file [list $gds $lef] {
         if {![file exists $file] || [file size $file] == 0} {
-            fail "Magic wrote no [relative $file] (log [relative $log])"
+            fail "Magic wrote no [relative $file] (log [relative $folder]/magic.log)"
         }
     }
-    check_gds $cell $gds $folder
-    check_template $cell $gds $folder
+
+    set report [cell_report $gds $cell [file join $folder report.log]]
+    check_devices $cell $report
+    check_template $cell $report $folder
 }
 
-# TEMPLATE NUMBERS
+# CELL REPORT
 
-proc brdyn::template_numbers {gds cell log} {
-    run $log [tool klayout] -b -r [path klayout template_numbers.py] -rd gds=$gds -rd cell=$cell
-    set numbers [dict create]
+proc brdyn::cell_report {gds cell log} {
+    run $log [tool klayout] -b -r [path klayout cell_report.py] -rd gds=$gds -rd cell=$cell
+    set report [dict create]
     foreach line [split [string trim [read_file $log]] \n] {
         if {![regexp {^(\w+) = (.+)$} $line -> key value]} {
             fail "unreadable line '$line' (log [relative $log])"
         }
-        dict set numbers $key $value
+        dict set report $key $value
     }
-    foreach key {width height metal1_left nwell_overhang psd_overhang} {
-        if {![dict exists $numbers $key]} {
+    foreach key {devices template width height metal1_left nwell_overhang psd_overhang} {
+        if {![dict exists $report $key]} {
             fail "no $key for $cell (log [relative $log])"
         }
     }
-    return $numbers
+    return $report
+}
+
+# The GDS must hold every gate of the schematic and the template's two pSD strips.
+proc brdyn::check_devices {cell report} {
+    set found [dict get $report devices]
+    set wanted [schematic_devices $cell]
+    if {$found != $wanted} {
+        fail "build/gds/$cell.gds holds $found devices, the schematic $wanted"
+    }
+    if {![regexp {^brdyn_tpl_\d+ 2$} [dict get $report template]]} {
+        fail "build/gds/$cell.gds lacks the template's pSD strips"
+    }
 }
 
 # Rails, taps, pSD and NWell must meet the cell's sides exactly as the kit's inverter does.
 proc brdyn::template_differences {kit ours} {
     set differences {}
     foreach key [lsort -unique [concat [dict keys $kit] [dict keys $ours]]] {
-        if {$key eq "width"} {
+        if {$key in {width devices template}} {
             continue
         }
         if {![dict exists $kit $key] || ![dict exists $ours $key]
@@ -171,11 +179,10 @@ proc brdyn::template_differences {kit ours} {
     return $differences
 }
 
-proc brdyn::check_template {cell gds folder} {
+proc brdyn::check_template {cell ours folder} {
     variable kit_gds
     variable kit_template_cell
-    set kit [template_numbers [pdk_file $kit_gds] $kit_template_cell [file join $folder kit_template.log]]
-    set ours [template_numbers $gds $cell [file join $folder template.log]]
+    set kit [cell_report [pdk_file $kit_gds] $kit_template_cell [file join $folder kit_report.log]]
     set width [dict get $ours width]
     set sites [expr {round($width / 0.48)}]
     if {abs($sites * 0.48 - $width) > 0.0005} {
@@ -183,26 +190,8 @@ proc brdyn::check_template {cell gds folder} {
     }
     set differences [template_differences $kit $ours]
     if {[llength $differences] > 0} {
-        fail "$cell differs from the template at [join $differences {, }] (log [relative $folder]/template.log)"
+        fail "$cell differs from the template at [join $differences {, }] (log [relative $folder]/report.log)"
     }
-}
-
-# The GDS must hold every gate of the schematic and the template's pSD strips.
-proc brdyn::check_gds {cell gds folder} {
-    set log [file join $folder devices.log]
-    run $log [tool klayout] -b -r [path klayout gds_devices.py] -rd gds=$gds -rd cell=$cell
-    set text [read_file $log]
-    if {![regexp -line {^devices (\d+)$} $text -> found]} {
-        fail "no device count for $cell (log [relative $log])"
-    }
-    set wanted [schematic_devices $cell]
-    if {$found != $wanted} {
-        fail "build/gds/$cell.gds holds $found devices, the schematic $wanted"
-    }
-    if {![regexp -line {^template brdyn_tpl_\d+ (\d+)$} $text -> strips] || $strips != 2} {
-        fail "build/gds/$cell.gds lacks the template's pSD strips (log [relative $log])"
-    }
-    return $found
 }
 
 # EXTRACTION

@@ -10,20 +10,54 @@ proc log_file {name} {
 # KIT NUMBERS
 
 test template-kit-inverter {sg13g2_inv_1 gives the plan's template numbers} -body {
-    set numbers [brdyn::template_numbers $kit_gds sg13g2_inv_1 [log_file kit_inv_1]]
+    set numbers [brdyn::cell_report $kit_gds sg13g2_inv_1 [log_file kit_inv_1]]
     dict remove $numbers metal1_right activ_right psd_right nwell_right
-} -result [dict create width 1.440 height 3.780 \
+} -result [dict create devices 2 template none width 1.440 height 3.780 \
     metal1_left {-0.220:0.220 3.560:4.000} activ_left {-0.150:0.150 3.630:3.930} \
     psd_left {-0.180:0.180 1.760:3.600} psd_overhang {0.070 0.070} \
     nwell_left 1.750:4.170 nwell_overhang {0.240 0.240}]
 
 test template-missing-cell {a cell that is not in the GDS is an error} -body {
-    brdyn::template_numbers $kit_gds nokit_inv_1 [log_file missing_cell]
+    brdyn::cell_report $kit_gds nokit_inv_1 [log_file missing_cell]
 } -returnCodes error -match glob -result {*klayout exited with status 1*}
 
 test template-garbled-gds {a file that is no GDS is an error} -body {
-    brdyn::template_numbers [file join $repository tests cases garbled.gds] br_hsinv_1 [log_file garbled]
+    brdyn::cell_report [file join $repository tests cases not_a_stream.txt] br_hsinv_1 [log_file garbled]
 } -returnCodes error -match glob -result {*klayout exited with status 1*}
+
+# A stand-in for KLayout that prints the given text and exits 0.
+proc klayout_printing {name text} {
+    global repository
+    set bin [file join $repository build test stub_$name]
+    file delete -force $bin
+    file mkdir $bin
+    set stub [file join $bin klayout]
+    brdyn::write_file $stub "#!/bin/sh\ncat <<'END'\n$text\nEND\n"
+    file attributes $stub -permissions 0755
+    # auto_execok remembers where it found each tool
+    array unset ::auto_execs
+    return $bin
+}
+
+test cell-report-unparsed {a report line that is not "name = value" is an error} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [klayout_printing unparsed "devices 2"]:$saved
+} -body {
+    brdyn::cell_report $kit_gds sg13g2_inv_1 [log_file unparsed]
+} -cleanup {
+    set ::env(PATH) $saved
+    array unset ::auto_execs
+} -returnCodes error -match glob -result {*unreadable line 'devices 2'*}
+
+test cell-report-short {a report without the template line is an error} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [klayout_printing short "devices = 2\nwidth = 1.440"]:$saved
+} -body {
+    brdyn::cell_report $kit_gds sg13g2_inv_1 [log_file short]
+} -cleanup {
+    set ::env(PATH) $saved
+    array unset ::auto_execs
+} -returnCodes error -match glob -result {*no template for sg13g2_inv_1*}
 
 # COMPARISON
 
@@ -39,8 +73,9 @@ test template-differences-missing-key {a number on one side only is a difference
     list [brdyn::template_differences $kit $ours] [brdyn::template_differences $ours $kit]
 } -result {psd_left psd_left}
 
-test template-width-ignored {the width may differ, since cells are wider than the inverter} -body {
-    brdyn::template_differences [dict create width 1.44 height 3.78] [dict create width 4.80 height 3.78]
+test template-width-ignored {width, devices and template may differ, since cells are wider than the inverter} -body {
+    brdyn::template_differences [dict create width 1.44 devices 2 template none height 3.78] \
+        [dict create width 4.80 devices 9 template {brdyn_tpl_10 2} height 3.78]
 } -result {}
 
 # LAYOUTS JUST PAST THE TEMPLATE

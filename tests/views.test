@@ -58,8 +58,8 @@ test views-good-cell {views of br_hsinv_1 writes GDS, LEF and netlist, with the 
     set copy [scratch good_cell]
 } -body {
     lassign [brdyn_in $copy views br_hsinv_1] status output
-    set log [brdyn::read_file [file join $copy build run views br_hsinv_1 devices.log]]
-    regexp -line {^devices (\d+)$} $log -> devices
+    set log [brdyn::read_file [file join $copy build run views br_hsinv_1 report.log]]
+    regexp -line {^devices = (\d+)$} $log -> devices
     list $status $devices [brdyn::schematic_devices br_hsinv_1] \
         [file exists [file join $copy build lef br_hsinv_1.lef]] \
         [file exists [file join $copy build extracted br_hsinv_1.spice]]

@@ -50,7 +50,7 @@ check compares the committed LEF with a fresh one.
 | path | holds |
 |---|---|
 | cells/CELL/ | the .mag layout, the schematic for LVS (written by hand, never from the layout) and the Verilog behaviour |
-| klayout/ | KLayout Python: the template writer, the GDS device count and the template numbers |
+| klayout/ | KLayout Python: the template writer and the cell report that `views` checks each GDS with |
 | tcl/ | the Tcl behind brdyn.tcl |
 | lef/ | LEF abstracts, committed by `publish` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
