@@ -19,6 +19,15 @@ proc brdyn::path {args} {
     return [file join $root {*}$args]
 }
 
+proc brdyn::relative {file} {
+    variable root
+    set prefix $root/
+    if {[string first $prefix $file] == 0} {
+        return [string range $file [string length $prefix] end]
+    }
+    return $file
+}
+
 proc brdyn::say {message} {
     puts stdout $message
     flush stdout
@@ -57,11 +66,11 @@ proc brdyn::run {log args} {
     if {$code eq "CHILDSTATUS"} {
         set exit [lindex [dict get $options -errorcode] 2]
         if {$exit == 124} {
-            fail "[file tail [lindex $args 0]] timed out after $tool_seconds s (log $log)"
+            fail "[file tail [lindex $args 0]] timed out after $tool_seconds s (log [relative $log])"
         }
-        fail "[file tail [lindex $args 0]] exited with status $exit (log $log)"
+        fail "[file tail [lindex $args 0]] exited with status $exit (log [relative $log])"
     }
-    fail "[file tail [lindex $args 0]] failed: $result (log $log)"
+    fail "[file tail [lindex $args 0]] failed: $result (log [relative $log])"
 }
 
 proc brdyn::read_file {file} {

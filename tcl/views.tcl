@@ -79,15 +79,6 @@ proc brdyn::check_magic_log {log} {
     }
 }
 
-proc brdyn::relative {file} {
-    variable root
-    set prefix $root/
-    if {[string first $prefix $file] == 0} {
-        return [string range $file [string length $prefix] end]
-    }
-    return $file
-}
-
 # Runs a Magic script in batch with the kit's technology and reads its log.
 proc brdyn::magic_run {folder name lines} {
     variable magicrc
@@ -196,23 +187,16 @@ proc brdyn::check_template {cell ours folder} {
 
 # EXTRACTION
 
-proc brdyn::extract {cells} {
+proc brdyn::extract {cell} {
     variable config
-    set folder [path build run extract]
-    file mkdir $folder
-    set log [file join $folder [join $cells _].log]
-    foreach cell $cells {
-        file delete -force [path build extracted $cell.spice]
-    }
+    set log [path build run views $cell extract.log]
+    set netlist [path build extracted $cell.spice]
+    file delete -force $netlist
     with_folder [path] {
-        run $log [tool signoff] extract $config {*}$cells
+        run $log [tool signoff] extract $config $cell
     }
-    foreach cell $cells {
-        set netlist [path build extracted $cell.spice]
-        if {![file readable $netlist]
-                || ![regexp -line "^\\.subckt $cell\\M" [read_file $netlist]]} {
-            fail "signoff extract wrote no netlist for $cell (log [relative $log])"
-        }
+    if {![file readable $netlist] || ![regexp -line "^\\.subckt $cell\\M" [read_file $netlist]]} {
+        fail "signoff extract wrote no netlist for $cell (log [relative $log])"
     }
 }
 
@@ -220,7 +204,7 @@ proc brdyn::command_views {cell} {
     known_cell $cell
     template
     magic_views $cell
-    extract [list $cell]
+    extract $cell
     say "views $cell: build/gds/$cell.gds, build/lef/$cell.lef, build/extracted/$cell.spice"
     return 0
 }

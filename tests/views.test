@@ -52,6 +52,14 @@ test views-device-short {views refuses a GDS with one device fewer than the sche
     brdyn_in $copy views br_hsinv_1
 } -match glob -result {1 {*holds 2 devices, the schematic 3*}}
 
+test views-extract-mismatch {views fails when signoff extract finds the layout unlike the schematic} -setup {
+    set copy [scratch extract_mismatch]
+    file copy -force [file join $repository tests cases wide_nmos.spice] \
+        [file join $copy cells br_hsinv_1 br_hsinv_1.spice]
+} -body {
+    brdyn_in $copy views br_hsinv_1
+} -match glob -result {1 {*signoff exited with status 1 (log build/run/views/br_hsinv_1/extract.log)*}}
+
 # GOOD CELL
 
 test views-good-cell {views of br_hsinv_1 writes GDS, LEF and netlist, with the schematic's devices} -setup {
