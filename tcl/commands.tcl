@@ -7,9 +7,6 @@ namespace eval brdyn {
 # ALL
 
 proc brdyn::workers {} {
-    if {[info exists ::env(BRDYN_WORKERS)] && [string is integer -strict $::env(BRDYN_WORKERS)]} {
-        return [expr {max(1, $::env(BRDYN_WORKERS))}]
-    }
     if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
         return 1
     }
