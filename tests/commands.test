@@ -66,6 +66,26 @@ test check-other-order {the kept cell may come first or last} -setup {
     set brdyn::root $saved
 } -result {1 0 1 0}
 
+test check-good-cell {check prints signoff's drc and lvs for the cell and exits 0} -setup {
+    set copy [scratch check_good]
+    brdyn_in $copy views br_hsinv_1
+} -body {
+    lassign [brdyn_in $copy check br_hsinv_1] status output
+    list $status [regexp -line {^PASS\s+drc\s} $output] [regexp -line {^PASS\s+lvs\s} $output] \
+        [regexp -line {^SIGNOFF PARTIAL} $output]
+} -result {0 1 1 1}
+
+test check-mismatch {check exits 1 when lvs fails} -setup {
+    set copy [scratch check_mismatch]
+    brdyn_in $copy views br_hsinv_1
+    file copy -force [file join $repository tests cases wide_nmos.spice] \
+        [file join $copy cells br_hsinv_1 br_hsinv_1.spice]
+} -body {
+    lassign [brdyn_in $copy check br_hsinv_1] status output
+    list $status [regexp -line {^FAIL\s+lvs\s} $output] \
+        [regexp {signoff did not pass drc and lvs for br_hsinv_1} $output]
+} -result {1 1 1}
+
 # ALL
 
 test all-names-failure {all fails and names the cell whose views failed} -setup {

@@ -14,7 +14,7 @@ proc scratch {name} {
     set copy [file join $repository build test $name]
     file delete -force $copy
     file mkdir $copy
-    foreach part {brdyn.tcl tcl klayout signoff cells tests} {
+    foreach part {brdyn.tcl tcl klayout signoff cells lef tests} {
         file copy [file join $repository $part] $copy
     }
     return $copy

@@ -36,7 +36,7 @@ tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed"
 | command | does |
 |---|---|
 | `views CELL` | Magic writes build/gds/CELL.gds and build/lef/CELL.lef from cells/CELL/CELL.mag, then `signoff extract` writes build/extracted/CELL.spice |
-| `check CELL` | `signoff run --only drc,lvs` for that cell alone |
+| `check CELL` | `signoff run --only drc,lvs` for that cell alone, on a one-cell copy of signoff/brdyn.toml under build/check/CELL, printing signoff as it is |
 | `all` | `views` of every cell listed in signoff/brdyn.toml, in parallel |
 | `publish` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/ for a commit |
 | `test` | the tcltest files under tests/ |
