@@ -24,8 +24,8 @@ step is open, and it stands in signoff/pending until that step exists and passes
        with the full-width pSD strips, read into Magic after ``gds readonly true``. NWell is painted in each cell.
      - CI's ``signoff run signoff/brdyn.toml`` (abutment item rows_3.78um, br_hsinv_1 beside itself and three kit
        cells, zero pSD.b in the kit's maximal deck), and ``signoff run ... --only drc,abutment`` on the same cell
-       without its template subcell, kept as tests/cases/no_template (57 pSD.b, in the template note). The fault
-       no_template plants that .mag in every ``signoff run`` and must fail abutment. ``views``
+       without its template subcell (57 pSD.b, in the template note). The fault no_template
+       (tests/faults/no_template.patch) plants that change in every ``signoff run`` and must fail abutment. ``views``
        compares every cell's rails, taps, pSD and NWell at both sides with sg13g2_inv_1 (tests/template.test).
    * - O2
      - Without a keeper, X stayed at 0.53 to 1.06 V after 100 us at ss (VM 0.58 V) because the off precharge pMOS

@@ -69,7 +69,7 @@ Abutment run
 ------------
 
 We ran ``signoff run signoff/brdyn.toml --only drc,abutment`` on br_hsinv_1 twice, with its template
-and on a copy without it (tests/cases/no_template/br_hsinv_1.mag, the same .mag less the ``use``).
+and on a copy without it (the .mag less the ``use``, as tests/faults/no_template.patch makes it).
 
 .. list-table::
    :header-rows: 1

@@ -84,27 +84,23 @@ proc brdyn::command_all {} {
 # The configuration cut down to one cell: [library] lists it alone and other cells' [[cell]] tables go.
 proc brdyn::cell_config {cell} {
     variable config
-    set kept {}
-    set skip 0
+    set tables [list {}]
     foreach line [split [read_file [path $config]] \n] {
         if {[regexp {^\s*\[} $line]} {
-            set skip 0
-            set table $line
-        }
-        if {[regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name]
-                && [info exists table] && [string match {*\[\[cell\]\]*} $table] && $name ne $cell} {
-            # drop the [[cell]] header already kept
-            set kept [lrange $kept 0 end-1]
-            set skip 1
-            continue
-        }
-        if {$skip} {
-            continue
+            lappend tables {}
         }
         if {[regexp {^cells\s*=} $line]} {
             set line "cells = \[\"$cell\"\]"
         }
-        lappend kept $line
+        lset tables end [concat [lindex $tables end] [list $line]]
+    }
+    set kept {}
+    foreach table $tables {
+        if {[regexp {^\s*\[\[cell\]\]} [lindex $table 0]]
+                && [regexp -line {^\s*name\s*=\s*"([^"]*)"} [join $table \n] -> name] && $name ne $cell} {
+            continue
+        }
+        lappend kept {*}$table
     }
     return [join $kept \n]
 }

@@ -19,7 +19,8 @@ proc brdyn::template_current {} {
     variable template_sites
     set gds [path build template brdyn_template.gds]
     set last [path build template brdyn_tpl_$template_sites.mag]
-    if {![file exists $gds] || ![file exists $last]} {
+    set kit [path build template kit_report.log]
+    if {![file exists $gds] || ![file exists $last] || ![file exists $kit]} {
         return 0
     }
     return [expr {[file mtime $gds] >= [file mtime [path klayout template.py]]}]
@@ -27,6 +28,8 @@ proc brdyn::template_current {} {
 
 proc brdyn::template {} {
     variable template_sites
+    variable kit_gds
+    variable kit_template_cell
     if {[template_current]} {
         return
     }
@@ -45,6 +48,9 @@ proc brdyn::template {} {
         "foreach name \[cellname list allcells\] \{" \
         "    if {\[string match brdyn_tpl_* \$name\]} { load \$name; save [list $folder]/\$name }" \
         "\}"]
+
+    # the kit's inverter is read once here and compared with every cell
+    cell_report [pdk_file $kit_gds] $kit_template_cell [file join $folder kit_report.log]
     if {![template_current]} {
         fail "Magic wrote no template cells (log build/template/magic.log)"
     }
@@ -128,6 +134,13 @@ proc brdyn::magic_views {cell} {
 
 proc brdyn::cell_report {gds cell log} {
     run $log [tool klayout] -b -r [path klayout cell_report.py] -rd gds=$gds -rd cell=$cell
+    return [read_report $log $cell]
+}
+
+proc brdyn::read_report {log cell} {
+    if {![file readable $log]} {
+        fail "no cell report for $cell ([relative $log])"
+    }
     set report [dict create]
     foreach line [split [string trim [read_file $log]] \n] {
         if {![regexp {^(\w+) = (.+)$} $line -> key value]} {
@@ -171,9 +184,8 @@ proc brdyn::template_differences {kit ours} {
 }
 
 proc brdyn::check_template {cell ours folder} {
-    variable kit_gds
     variable kit_template_cell
-    set kit [cell_report [pdk_file $kit_gds] $kit_template_cell [file join $folder kit_report.log]]
+    set kit [read_report [path build template kit_report.log] $kit_template_cell]
     set width [dict get $ours width]
     set sites [expr {round($width / 0.48)}]
     if {abs($sites * 0.48 - $width) > 0.0005} {

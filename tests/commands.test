@@ -47,10 +47,11 @@ test check-one-cell {the check configuration lists one cell and keeps only its o
 } -body {
     set text [brdyn::cell_config br_hsinv_1]
     list [regexp -all {cells = \["br_hsinv_1"\]} $text] [regexp -all {br_dand2_f1} $text] \
-        [regexp -all {levels} $text] [regexp -all {\[\[rebuilt\]\]} $text]
+        [regexp -all {levels} $text] [regexp -all {\[\[rebuilt\]\]} $text] \
+        [regexp -all {\[\[cell\]\]} $text] [regexp -all {precharge} $text]
 } -cleanup {
     set brdyn::root $saved
-} -result {1 0 1 1}
+} -result {1 0 1 1 1 0}
 
 test check-other-order {the kept cell may come first or last} -setup {
     set copy [scratch check_order]

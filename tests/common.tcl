@@ -33,6 +33,30 @@ proc brdyn_in {folder args} {
     return [list $status $output]
 }
 
+# Changes one whole line of the copy's br_hsinv_1.mag; a line that is not there exactly once is an error,
+# so a redrawn cell cannot leave the case testing nothing.
+proc edit_layout {copy from to} {
+    set file [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+    set lines [split [brdyn::read_file $file] \n]
+    set found [lsearch -all -exact $lines $from]
+    if {[llength $found] != 1} {
+        error "br_hsinv_1.mag holds '$from' [llength $found] times"
+    }
+    brdyn::write_file $file [join [lreplace $lines $found $found $to] \n]
+}
+
+# Applies one of the planted fault patches to the copy.
+proc plant {copy patch} {
+    global repository
+    set here [pwd]
+    cd $copy
+    try {
+        exec patch -p1 --quiet < [file join $repository tests faults $patch]
+    } finally {
+        cd $here
+    }
+}
+
 # A folder of links to every tool on PATH but the ones named.
 proc path_without {folder tools} {
     file mkdir $folder

@@ -82,16 +82,14 @@ test template-width-ignored {width, devices and template may differ, since cells
 
 test template-short-nwell {views refuses NWell 5 nm short of the template on one side} -setup {
     set copy [scratch short_nwell]
-    file copy -force [file join $repository tests cases short_nwell br_hsinv_1.mag] \
-        [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+    edit_layout $copy "rect -48 350 336 834" "rect -48 350 335 834"
 } -body {
     brdyn_in $copy views br_hsinv_1
 } -match glob -result {1 {*differs from the template at nwell_overhang*}}
 
 test template-odd-width {views refuses a boundary 5 nm off the site grid} -setup {
     set copy [scratch odd_width]
-    file copy -force [file join $repository tests cases odd_width br_hsinv_1.mag] \
-        [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+    edit_layout $copy "string FIXED_BBOX 0 0 288 756" "string FIXED_BBOX 0 0 289 756"
 } -body {
     brdyn_in $copy views br_hsinv_1
 } -match glob -result {1 {*is 1.445 um wide, not a whole number of 0.48 um sites*}}

@@ -38,8 +38,7 @@ test views-no-magic {views refuses to run without Magic} -setup {
 
 test views-no-template {views refuses a layout that does not place the template's pSD strips} -setup {
     set copy [scratch no_template]
-    file copy -force [file join $repository tests cases no_template br_hsinv_1.mag] \
-        [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+    plant $copy no_template.patch
 } -body {
     brdyn_in $copy views br_hsinv_1
 } -match glob -result {1 {*lacks the template's pSD strips*}}

@@ -6,8 +6,8 @@ cells = ["br_hsinv_1", "br_dand2_f1"]
 layout = "cells/{cell}/{cell}.mag"
 
 [[cell]]
-name = "br_dand2_f1"
 precharge = "!CLK"
+name = "br_dand2_f1"
 
 [[cell]]
 name = "br_hsinv_1"
