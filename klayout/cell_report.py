@@ -1,7 +1,3 @@
-# Reports one cell of a GDS, flattened, as "name = value" lines in um: its MOS gates, the template
-# subcell it places, its boundary, and the y ranges that Metal1, Activ, pSD and NWell show at its two
-# sides, with how far pSD and NWell reach past them.
-# Run with KLayout: klayout -b -r cell_report.py -rd gds=FILE.gds -rd cell=NAME
 import sys
 
 import klayout.db as db
@@ -10,7 +6,13 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 PSD = (14, 0)
 BOUNDARY = (189, 4)
-SIDE_LAYERS = {"metal1": (8, 0), "activ": ACTIV, "psd": PSD, "nwell": (31, 0)}
+METAL1_TEXT = (8, 25)
+NWELL = (31, 0)
+SIDE_LAYERS = {"metal1": (8, 0), "activ": ACTIV, "psd": PSD, "nwell": NWELL}
+
+# the rails reach 0.22 um past the boundary's bottom and top, and only NWell and pSD reach past its sides
+RAIL = 0.22
+OVERHANGING = {PSD, NWELL, BOUNDARY}
 
 
 def flat(layout, top, layer):
@@ -42,6 +44,9 @@ def main(path, name):
         if cell.name.startswith("brdyn_tpl_"):
             template = f"{cell.name} {cell.shapes(layout.layer(*PSD)).size()}"
     print(f"template = {template}")
+    texts = top.shapes(layout.layer(*METAL1_TEXT)).each()
+    labels = sorted({shape.text_string for shape in texts if shape.is_text()})
+    print(f"labels = {' '.join(labels) or 'none'}")
 
     # SIDES
     boundary = flat(layout, top, BOUNDARY).bbox()
@@ -50,6 +55,16 @@ def main(path, name):
         return 1
     print(f"width = {boundary.width() * dbu:.3f}")
     print(f"height = {boundary.height() * dbu:.3f}")
+    allowed = boundary.enlarged(0, round(RAIL / dbu))
+    outside = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in OVERHANGING:
+            continue
+        shapes = db.Region(top.begin_shapes_rec(index))
+        if (shapes - db.Region(allowed)).count() > 0:
+            outside.append(f"{info.layer}/{info.datatype}")
+    print(f"outside = {' '.join(outside) or 'none'}")
     for label, layer in SIDE_LAYERS.items():
         region = flat(layout, top, layer)
         print(f"{label}_left = {ranges(region, boundary.left + 2, dbu)}")

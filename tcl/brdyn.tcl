@@ -57,7 +57,11 @@ proc brdyn::pdk_file {pattern} {
 # Runs a tool with its output in a log; a non-zero exit, a kill or a time-out is an error.
 proc brdyn::run {log args} {
     variable tool_seconds
-    set command [list [tool timeout] $tool_seconds {*}$args]
+    run_within $tool_seconds $log {*}$args
+}
+
+proc brdyn::run_within {seconds log args} {
+    set command [list [tool timeout] $seconds {*}$args]
     set status [catch {exec {*}$command < /dev/null > $log 2>@1} result options]
     if {$status == 0} {
         return
@@ -66,7 +70,7 @@ proc brdyn::run {log args} {
     if {$code eq "CHILDSTATUS"} {
         set exit [lindex [dict get $options -errorcode] 2]
         if {$exit == 124} {
-            fail "[file tail [lindex $args 0]] timed out after $tool_seconds s (log [relative $log])"
+            fail "[file tail [lindex $args 0]] timed out after $seconds s (log [relative $log])"
         }
         fail "[file tail [lindex $args 0]] exited with status $exit (log [relative $log])"
     }
@@ -136,6 +140,34 @@ proc brdyn::schematic_devices {cell} {
         fail "schematic cells/$cell/$cell.spice has no sg13_lv device"
     }
     return $count
+}
+
+# Nets of the schematic's devices that are not ports of the cell.
+proc brdyn::inner_nets {cell} {
+    set file [path cells $cell $cell.spice]
+    if {![file readable $file]} {
+        fail "no schematic cells/$cell/$cell.spice"
+    }
+    set ports {}
+    set nets {}
+    foreach line [split [read_file $file] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+            continue
+        }
+        if {[regexp -nocase {^[xm]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_[np]mos\s} $line -> d g s b]} {
+            lappend nets $d $g $s $b
+        }
+    }
+    if {$ports eq ""} {
+        fail "schematic cells/$cell/$cell.spice has no .subckt $cell"
+    }
+    set inner {}
+    foreach net [lsort -unique $nets] {
+        if {[lsearch -exact -nocase $ports $net] < 0} {
+            lappend inner $net
+        }
+    }
+    return $inner
 }
 
 # COMMANDS

@@ -4,7 +4,7 @@ namespace eval brdyn {
     variable running 0
 }
 
-# ALL
+# PARALLEL JOBS
 
 proc brdyn::workers {} {
     if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
@@ -13,61 +13,78 @@ proc brdyn::workers {} {
     return $cores
 }
 
-proc brdyn::job_output {cell channel} {
+proc brdyn::job_output {name channel} {
     variable output
     variable status
     variable running
     if {[gets $channel line] >= 0} {
-        append output($cell) $line \n
+        append output($name) $line \n
         return
     }
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
-    set status($cell) 0
+    set status($name) 0
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
-        set status($cell) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+        set status($name) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
     incr running -1
 }
 
-# Views of every listed cell, one process and one run folder a cell.
-proc brdyn::command_all {} {
+# Runs the jobs (a dict name -> command line), at most limit at once; returns name -> {status output}.
+proc brdyn::parallel {jobs limit} {
     variable output
     variable status
     variable running
-    set cells [library_cells]
-    template
-    set start [clock milliseconds]
     array unset output
     array unset status
-    set queue $cells
-    set limit [workers]
-    set tclsh [info nameofexecutable]
+    set queue [dict keys $jobs]
 
     # an error in a job's handler would leave vwait waiting for ever
     interp bgerror {} [list apply {{message options} {
-        puts stderr "brdyn all: $message"
+        puts stderr "brdyn: $message"
         exit 1
     }}]
     while {[llength $queue] > 0 || $running > 0} {
         while {$running < $limit && [llength $queue] > 0} {
-            set queue [lassign $queue cell]
-            set channel [open |[list $tclsh [path brdyn.tcl] views $cell 2>@1] r]
+            set queue [lassign $queue name]
+            set channel [open |[concat [dict get $jobs $name] [list 2>@1]] r]
             fconfigure $channel -blocking 0 -buffering line
-            set output($cell) ""
-            fileevent $channel readable [list brdyn::job_output $cell $channel]
+            set output($name) ""
+            fileevent $channel readable [list brdyn::job_output $name $channel]
             incr running
         }
         vwait brdyn::running
     }
 
-    set failed {}
+    set results [dict create]
+    foreach name [dict keys $jobs] {
+        dict set results $name [list $status($name) $output($name)]
+    }
+    return $results
+}
+
+# ALL
+
+# Views of every listed cell, one process and one run folder a cell.
+proc brdyn::command_all {} {
+    set cells [library_cells]
+    template
+    set start [clock milliseconds]
+    set limit [workers]
+    set jobs [dict create]
     foreach cell $cells {
-        puts -nonewline $output($cell)
-        if {$status($cell) != 0} {
+        dict set jobs $cell [list [info nameofexecutable] [path brdyn.tcl] views $cell]
+    }
+    set results [parallel $jobs $limit]
+
+    set failed {}
+    dict for {cell result} $results {
+        lassign $result status output
+        puts -nonewline $output
+        if {$status != 0} {
             lappend failed $cell
         }
     }

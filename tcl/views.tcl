@@ -127,6 +127,7 @@ proc brdyn::magic_views {cell} {
 
     set report [cell_report $gds $cell [file join $folder report.log]]
     check_devices $cell $report
+    check_labels $cell $report
     check_template $cell $report $folder
 }
 
@@ -148,7 +149,7 @@ proc brdyn::read_report {log cell} {
         }
         dict set report $key $value
     }
-    foreach key {devices template width height metal1_left nwell_overhang psd_overhang} {
+    foreach key {devices template labels outside width height metal1_left nwell_overhang psd_overhang} {
         if {![dict exists $report $key]} {
             fail "no $key for $cell (log [relative $log])"
         }
@@ -168,11 +169,26 @@ proc brdyn::check_devices {cell report} {
     }
 }
 
+# Every inner net of the schematic must carry a plain Metal1 label of its name, so that benches can
+# still reach it when a fault breaks the layout's match with the schematic.
+proc brdyn::check_labels {cell report} {
+    set labels [dict get $report labels]
+    set missing {}
+    foreach net [inner_nets $cell] {
+        if {[lsearch -exact -nocase $labels $net] < 0} {
+            lappend missing $net
+        }
+    }
+    if {[llength $missing] > 0} {
+        fail "build/gds/$cell.gds has no Metal1 label on [join $missing {, }]"
+    }
+}
+
 # Rails, taps, pSD and NWell must meet the cell's sides exactly as the kit's inverter does.
 proc brdyn::template_differences {kit ours} {
     set differences {}
     foreach key [lsort -unique [concat [dict keys $kit] [dict keys $ours]]] {
-        if {$key in {width devices template}} {
+        if {$key in {width devices template labels outside}} {
             continue
         }
         if {![dict exists $kit $key] || ![dict exists $ours $key]
@@ -185,6 +201,9 @@ proc brdyn::template_differences {kit ours} {
 
 proc brdyn::check_template {cell ours folder} {
     variable kit_template_cell
+    if {[dict get $ours outside] ne "none"} {
+        fail "$cell has shapes past its boundary on [dict get $ours outside] (log [relative $folder]/report.log)"
+    }
     set kit [read_report [path build template kit_report.log] $kit_template_cell]
     set width [dict get $ours width]
     set sites [expr {round($width / 0.48)}]

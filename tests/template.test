@@ -12,7 +12,7 @@ proc log_file {name} {
 test template-kit-inverter {sg13g2_inv_1 gives the plan's template numbers} -body {
     set numbers [brdyn::cell_report $kit_gds sg13g2_inv_1 [log_file kit_inv_1]]
     dict remove $numbers metal1_right activ_right psd_right nwell_right
-} -result [dict create devices 2 template none width 1.440 height 3.780 \
+} -result [dict create devices 2 template none labels {A VDD VSS Y} width 1.440 height 3.780 outside none \
     metal1_left {-0.220:0.220 3.560:4.000} activ_left {-0.150:0.150 3.630:3.930} \
     psd_left {-0.180:0.180 1.760:3.600} psd_overhang {0.070 0.070} \
     nwell_left 1.750:4.170 nwell_overhang {0.240 0.240}]
@@ -73,9 +73,9 @@ test template-differences-missing-key {a number on one side only is a difference
     list [brdyn::template_differences $kit $ours] [brdyn::template_differences $ours $kit]
 } -result {psd_left psd_left}
 
-test template-width-ignored {width, devices and template may differ, since cells are wider than the inverter} -body {
-    brdyn::template_differences [dict create width 1.44 devices 2 template none height 3.78] \
-        [dict create width 4.80 devices 9 template {brdyn_tpl_10 2} height 3.78]
+test template-width-ignored {width, devices, template and labels may differ from the inverter's} -body {
+    brdyn::template_differences [dict create width 1.44 devices 2 template none labels {A Y} outside none height 3.78] \
+        [dict create width 4.80 devices 9 template {brdyn_tpl_10 2} labels {A B X} outside 8/0 height 3.78]
 } -result {}
 
 # LAYOUTS JUST PAST THE TEMPLATE
@@ -86,6 +86,13 @@ test template-short-nwell {views refuses NWell 5 nm short of the template on one
 } -body {
     brdyn_in $copy views br_hsinv_1
 } -match glob -result {1 {*differs from the template at nwell_overhang*}}
+
+test template-pin-outside {views refuses a Metal1 shape wholly left of the boundary} -setup {
+    set copy [scratch pin_outside]
+    edit_layout $copy "rect 0 -44 288 -16" "rect 0 -44 288 -16\nrect -100 300 -60 400"
+} -body {
+    brdyn_in $copy views br_hsinv_1
+} -match glob -result {1 {*br_hsinv_1 has shapes past its boundary on 8/0*}}
 
 test template-odd-width {views refuses a boundary 5 nm off the site grid} -setup {
     set copy [scratch odd_width]

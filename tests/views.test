@@ -98,4 +98,22 @@ test schematic-empty {a schematic with no kit device is refused} -setup {
     set brdyn::root $saved
 } -returnCodes error -match glob -result {*has no sg13_lv device*}
 
+# INNER LABELS
+
+test inner-nets {the inner nets are the schematic's device nets that are not ports} -body {
+    list [brdyn::inner_nets br_dand2_f1] [brdyn::inner_nets br_hsinv_1]
+} -result {{N1 N2 X} {}}
+
+test labels-all-there {a cell whose inner nets are all labelled passes} -body {
+    brdyn::check_labels br_dand2_f1 {labels {A B CLK N1 N2 VDD VSS X Y}}
+} -result {}
+
+test labels-one-missing {a cell without a label on N2 is refused} -body {
+    brdyn::check_labels br_dand2_f1 {labels {A B CLK N1 VDD VSS X Y}}
+} -returnCodes error -result {build/gds/br_dand2_f1.gds has no Metal1 label on N2}
+
+test labels-none {a report with no label at all names every inner net} -body {
+    brdyn::check_labels br_dand2_f1 {labels none}
+} -returnCodes error -result {build/gds/br_dand2_f1.gds has no Metal1 label on N1, N2, X}
+
 cleanupTests

@@ -1,0 +1,25 @@
+// Footed domino AND2 whose inputs may only rise while CLK is high.
+`timescale 1ns/1ps
+`celldefine
+module br_dand2_f1 (A, B, CLK, Y);
+  input A;
+  input B;
+  input CLK;
+  output Y;
+
+  reg fell;
+
+  initial fell = 1'b0;
+
+  // A fall in evaluate leaves X part-discharged, so Y is unknown until the next precharge.
+  always @(negedge A or negedge B)
+    if (CLK === 1'b1)
+      fell = 1'b1;
+
+  always @(CLK)
+    if (CLK !== 1'b1)
+      fell = 1'b0;
+
+  assign Y = fell ? 1'bx : (CLK & A & B);
+endmodule
+`endcelldefine

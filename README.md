@@ -14,6 +14,7 @@ draw pSD, so the strips come from a template subcell of our own that KLayout wri
 | cell | function | state |
 |---|---|---|
 | br_hsinv_1 | Y = !A, high-skew inverter | drawn and signed off for drc, abutment, lvs, pex, lef and original |
+| br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and signed off for drc, abutment, lvs, pex, lef and original |
 
 The rest of the plan's cells, benches and faults are listed in signoff/pending.
 
@@ -42,6 +43,17 @@ tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed"
 | `test` | the tcltest files under tests/ |
 
 `char`, `share`, `hold`, `rate`, `effort` and `block` are not built yet and are refused as unknown.
+
+The sizing sweep of br_dand2_f1 runs apart from brdyn.tcl, from the repository root:
+
+```
+tclsh benches/chain4_sizing.tcl sweep [-workers N]   # the whole grid at tt and ss, about 15 minutes on 6 cores
+tclsh benches/chain4_sizing.tcl point [CORNER ...]   # the chosen sizes alone
+tclsh benches/chain4_sizing.tcl compare [CORNER ...] # the chosen sizes by .meas and from the waveforms
+```
+
+It writes build/chain4/sweep/sweep.csv, one row per point with its figures at each corner and the rule
+it misses. doc/datasheet.rst gives the rules and the result.
 Every command writes under build/ alone, except `publish`. CI never runs `publish`, so signoff's rebuilt
 check compares the committed LEF with a fresh one.
 
@@ -49,7 +61,8 @@ check compares the committed LEF with a fresh one.
 
 | path | holds |
 |---|---|
-| cells/CELL/ | the .mag layout, the schematic for LVS (written by hand, never from the layout) and the Verilog behaviour |
+| cells/CELL/ | the .mag layout (br_dand2_f1's written by the Magic script draw.tcl beside it), the schematic for LVS (written by hand, never from the layout) and the Verilog behaviour |
+| benches/ | SPICE decks and their Tcl drivers |
 | klayout/ | KLayout Python: the template writer and the cell report that `views` checks each GDS with |
 | tcl/ | the Tcl behind brdyn.tcl |
 | lef/ | LEF abstracts, committed by `publish` |
