@@ -38,6 +38,10 @@ Cells
      - Y = !A, high-skew
      - 1.44 um, 3 sites
      - drawn, drc, abutment, lvs, pex, lef and original pass
+   * - br_dand2_f1
+     - Y = CLK & A & B, footed domino
+     - 5.76 um, 12 sites
+     - sized by the chain4 sweep, drawn, drc, abutment, lvs, pex, lef, original and logic pass
 
 Every other cell of the plan is listed as open in signoff/pending until it is drawn.
 
@@ -117,3 +121,222 @@ br_hsinv_1.area_um2 and br_hsinv_1.wiring_fF) and the kit's LEF and schematic:
      - not extracted
 
 Delay, slew, pin capacitance, leakage and energy wait for ``char`` and are not given yet.
+
+br_dand2_f1
+-----------
+
+Footed domino AND2, the central cell of release one. The precharge pMOS pulls the dynamic node X high
+while CLK is low. While CLK is high, the stack of A and B over the CLK foot discharges X when both inputs
+are high, and the high-skew output inverter drives Y high. The keeper pMOS, of minimum width and long
+channel, holds X high while Y is low ('Part 9: Dynamic CMOS', section Keepers). A sits at the top of the
+stack, next to X, because in a domino chain A is the input that arrives last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer, centre
+   * - A
+     - input, may rise but not fall while CLK is high
+     - Metal1, x 0.96
+   * - B
+     - input, may rise but not fall while CLK is high
+     - Metal1, x 1.92
+   * - CLK
+     - clock, precharge while low
+     - Metal1, x 2.88
+   * - Y
+     - output, low in precharge
+     - Metal1, x 5.46
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+Y sits on the output nMOS drain, off the 0.48 um grid, because the grid point to its left leaves the
+output row too little room. X, N1 (between A and B) and N2 (above the foot) carry plain Metal1 labels,
+so a bench can still reach them when a fault breaks the layout's match with the schematic. ``views``
+refuses a cell whose schematic has an inner net without such a label.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - model
+     - W
+     - L
+     - fingers
+   * - XMPRE
+     - precharge
+     - sg13_lv_pmos
+     - 1.50 um
+     - 0.13 um
+     - 2
+   * - XMKEEP
+     - keeper, gate on Y
+     - sg13_lv_pmos
+     - 0.15 um
+     - 0.50 um
+     - 1
+   * - XMA
+     - stack, top
+     - sg13_lv_nmos
+     - 1.92 um
+     - 0.13 um
+     - 2
+   * - XMB
+     - stack, middle
+     - sg13_lv_nmos
+     - 1.92 um
+     - 0.13 um
+     - 2
+   * - XMFOOT
+     - foot
+     - sg13_lv_nmos
+     - 3.84 um
+     - 0.13 um
+     - 4
+   * - XMPOUT
+     - output pull-up
+     - sg13_lv_pmos
+     - 2.24 um
+     - 0.13 um
+     - 2
+   * - XMNOUT
+     - output pull-down
+     - sg13_lv_nmos
+     - 0.15 um
+     - 0.13 um
+     - 1
+
+The sizes are the chain4 sweep's chosen point (below). The keeper length is the sweep's shorter
+choice, 0.5 um. The hold and share benches, which are not built yet, must confirm it.
+
+The layout is written by the Magic script cells/br_dand2_f1/draw.tcl, which folds each device into
+fingers of at most 0.96 um (nMOS) and 1.12 um (pMOS). The nMOS row is one diffusion from N1 over A, X,
+A, N1, B, N2 and B back to N1, then a second from VSS over the four foot fingers and the output nMOS.
+The pMOS row is one diffusion, in which the keeper shares X with the precharge pMOS and VDD with the
+output pMOS. The keeper has one contact of its own, its gate contact to Y at x 3.97, y 2.81 um. The
+test ``draw-reproduces`` (tests/views.test) runs the script and compares its output with the
+committed .mag.
+
+Beside the kit's AND2, from ``signoff run signoff/brdyn.toml`` of 2026-12-20 (figures
+br_dand2_f1.area_um2 and br_dand2_f1.wiring_fF) and the kit's LEF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - area
+     - wiring capacitance
+   * - br_dand2_f1
+     - 5.76 um
+     - 21.773 um2
+     - 4.39 fF
+   * - sg13g2_and2_1
+     - 2.40 um
+     - 9.072 um2
+     - not extracted
+
+The cell is 2.4 times the kit's AND2, because the nMOS row holds nine fingers. The review expected
+about 5 um.
+
+The Verilog model gives Y = CLK & A & B. A fall of A or B while CLK is high sets Y to X until CLK
+falls. Delays, constraints, pin capacitance, leakage and energy wait for ``char``.
+
+Chain4 sizing sweep
+-------------------
+
+Before br_dand2_f1 was drawn, its devices were chosen together in a schematic sweep of a 4-deep chain,
+in benches/chain4_domino.sp. Each stage is br_dand2_f1 at the point's sizes with B tied high, plus an
+estimate of the wiring (0.6 fF and 0.25 fF per um of stack device width on X, 0.8 fF on Y). The last Y
+loads the A input of one sg13g2_and2_1. CLK is an ideal 50% clock of 3 ns period with 20 ps edges. The
+chain input rises in the first precharge and stays high, and the second evaluate is measured, so that
+the internal nodes start where a real cycle left them. The reference, benches/chain4_static.sp, is
+four sg13g2_and2_1 from the kit's layout through ``signoff extract``, B tied high, driven by the same
+20 ps edge and loaded by the same AND2 input.
+
+Every point is measured at tt and at ss (a point that fails at tt is not run at ss):
+
+- evaluate delay, CLK rising to the last Y rising, both at VDD/2
+- ratio, the evaluate delay over the slower of the static chain's rise and fall delays
+- precharge, CLK falling to the last of the four X above 90% of VDD and the four Y below 10% of VDD
+- share margin, the lowest X of a fifth stage whose A rises 100 ps into evaluate with B low, after a
+  cycle in which B high discharged N1 and N2, less the switching point VM of the output inverter from
+  a DC sweep
+
+A point is taken when, at both corners, the ratio is 0.72 or less, so that extraction leaves room under
+the locked 0.8; the precharge is no longer than the evaluate, so that at 50% duty the evaluate sets the
+clock; and the share margin is at least 0.2 V, twice the locked 0.1 V. Of those, the sweep chooses the
+point with the fewest fingers in the longer device row, which sets the cell's width, and then the lower
+worse-corner ratio.
+
+The grid was stack device width 1.44, 1.92, 2.4 and 2.88 um; foot 1, 1.5, 2 and 2.5 times the stack;
+precharge pMOS 0.9, 1.12 and 1.5 um; output pMOS 1.12, 2.24, 3.36 and 4.0 um; output nMOS 0.15, 0.26
+and 0.37 um; keeper length 0.5 and 1.0 um. That is 1,152 points.
+
+``tclsh benches/chain4_sizing.tcl sweep -workers 6`` of 2026-12-20 ran 1,152 points at tt and 45 at ss
+in 566 s. The static chain took 267.6 ps rising and 221.6 ps falling at tt, and 434.0 and 352.0 ps at
+ss, close to the review's 266 and 432 ps. At tt, 790 points missed the ratio and 449 the precharge rule
+(some both). At ss, 2 more missed the precharge rule, so 43 points met every rule. Every point kept a
+share margin of 0.43 V or more at tt, so charge sharing never decided. The best point of each width:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nMOS fingers
+     - stack / foot / precharge / output pMOS / output nMOS / keeper L (um)
+     - ratio tt
+     - ratio ss
+     - precharge tt
+     - share margin tt
+   * - 9
+     - 1.92 / 3.84 / 1.5 / 2.24 / 0.15 / 0.5
+     - 0.710
+     - 0.688
+     - 168.8 ps
+     - 0.485 V
+   * - 10
+     - 1.92 / 4.80 / 1.5 / 2.24 / 0.15 / 0.5
+     - 0.695
+     - 0.673
+     - 170.9 ps
+     - 0.485 V
+   * - 11
+     - 2.4 / 3.60 / 1.5 / 2.24 / 0.15 / 0.5
+     - 0.701
+     - 0.680
+     - 179.8 ps
+     - 0.479 V
+   * - 12
+     - 2.88 / 4.32 / 1.5 / 4.0 / 0.37 / 0.5
+     - 0.669
+     - 0.649
+     - 178.0 ps
+     - 0.465 V
+   * - 15
+     - 2.88 / 7.20 / 1.5 / 2.24 / 0.37 / 0.5
+     - 0.666
+     - 0.641
+     - 164.2 ps
+     - 0.481 V
+
+The first row was chosen. At that point the chain evaluates in 189.9 ps at tt and 298.6 ps at ss, the
+precharge takes 168.8 and 267.0 ps, and VM is 0.682 and 0.622 V. Going from 9 to 15 nMOS fingers
+lowers the tt ratio only from 0.710 to 0.666. With
+br_hsinv_1's devices as the output inverter (1.12 / 0.37 um), no point came below 0.812 at tt.
+
+``tclsh benches/chain4_sizing.tcl compare`` runs the chosen point again at a fixed 1 ps step, writes the
+waveforms out and finds every crossing in Tcl rather than by ``.meas``. On 2026-12-20 the two agreed to
+0.7098 and 0.7096 (tt) and 0.6880 and 0.6879 (ss) in ratio, 168.8 and 169.0 ps and 267.0 and 267.2 ps
+in precharge, and to 0.1 mV in VM and share margin. The test ``chain4-chosen-point`` (tests/chain4.test)
+makes this comparison in every CI run and fails when the ratio or precharge differs by more than 2%, VM
+by more than 5 mV or the margin by more than 10 mV, or when the chosen point misses a rule.
+
+``tclsh benches/chain4_sizing.tcl extracted`` runs the same chain on build/extracted/br_dand2_f1.spice
+as ``views`` wrote it. On 2026-12-20 the evaluate took 183.7 ps at tt and 293.2 ps at ss, ratio 0.687
+and 0.676, and the precharge 165.6 and 265.3 ps, so the drawn cell is a little faster than the wiring
+estimate. The locked rate_eval row is judged by the ``rate`` bench, which is not built yet.
+

@@ -39,7 +39,11 @@ step is open, and it stands in signoff/pending until that step exists and passes
      - medium
      - The output inverter is sized with the stack in the chain4 study, which must show a schematic ratio of 0.72 or
        less at tt and ss before any domino cell is drawn.
-     - open: the chain4 sizing sweep and ``rate chain4`` (next issue, br_dand2_f1)
+     - Partly. The chain4 sizing sweep (``tclsh benches/chain4_sizing.tcl sweep -workers 6`` of 2026-12-20, datasheet
+       section Chain4 sizing sweep) chose a point at 0.710 (tt) and 0.688 (ss), and the chain of extracted
+       br_dand2_f1 gave 0.687 and 0.676 (``tclsh benches/chain4_sizing.tcl extracted``). The test
+       ``chain4-chosen-point`` (tests/chain4.test) repeats the chosen point at both corners in every CI run against a
+       second simulation. Open: ``rate chain4`` and the rate_eval row (brdyn:spec:rate_eval).
    * - O4
      - signoff finds no storage group in a cell such as CLK & A & B and only notes setup_rising and hold_falling as
        not simulated. A table that is off by 2x, edge-swapped or missing would pass CI.
@@ -58,8 +62,10 @@ step is open, and it stands in signoff/pending until that step exists and passes
        bench probing X then stops with "no such vector", which counts as an error and not as a catch.
      - high
      - Plain Metal1 labels on X, X_H, X_L and every internal PDN node, and benches reach only labelled nets.
-     - Partly. The inner-label rule is in the plan's Template section. Open: the benches, and ``signoff run --only
-       faults`` catching the keeper and internal-precharge faults by their spec rows.
+     - Partly. br_dand2_f1 carries plain Metal1 labels on X, N1 and N2. ``views`` refuses a GDS in which an inner net
+       of the schematic has no Metal1 label (tests/views.test: ``labels-one-missing``, ``views-missing-label``,
+       ``views-good-domino``). Open: the benches, and ``signoff run --only faults`` catching the keeper and
+       internal-precharge faults by their spec rows.
    * - L2
      - br_dmux4_f1's selects came through br_hsinv_2 alone. With a == b, p = 0 and q = 1 the inverted select on q is
        still high at CLK rise while eq evaluates, so the q branch discharges X and y = 1.
@@ -100,7 +106,9 @@ step is open, and it stands in signoff/pending until that step exists and passes
      - high
      - The chain4 study sizes the output inverter (a 2.24 um pMOS gave 0.70 to 0.72 at tt, 0.67 to 0.70 at ss) and the
        foot (about twice the PDN). br_dand2_f1 grows to about 5 um (sg13g2_and2_1 is 2.40 um).
-     - open: the chain4 sizing sweep, ``rate chain4`` and the rate_eval row at tt and ss (next issue, br_dand2_f1)
+     - Partly. In the same sweep no point with br_hsinv_1's 1.12 / 0.37 um output inverter came below 0.812 at tt.
+       The chosen output inverter is 2.24 / 0.15 um and the foot 3.84 um under a 1.92 um stack, and br_dand2_f1 is
+       5.76 um wide. Open: ``rate chain4`` and the rate_eval row at tt and ss (brdyn:spec:rate_eval).
    * - B3
      - With A = B = 0 at ss and 125 C and no keeper, X settled at 0.87 to 1.07 V at 100 us and at 2 ms. At X = 0.6 V
        the off 2-stack leaks 38 pA down and the off 0.42 um precharge pMOS 92 pA up.

@@ -5,6 +5,9 @@ Every brdyn cell sits in a row of sg13g2_stdcell and must meet the kit's cells a
 they meet each other. We take the template from sg13g2_inv_1. ``views`` reads the same numbers from the
 kit's GDS and from each cell it writes (klayout/cell_report.py) and refuses a cell whose rails, taps,
 pSD or NWell differ from the inverter's at either side, or whose width is not a whole number of sites.
+It also refuses a cell with a shape past its boundary (beyond the rails' 0.22 um at bottom and top, and
+anywhere past the sides but for NWell and pSD), because a pin or wire there lands in the neighbouring
+cell.
 
 Numbers
 -------

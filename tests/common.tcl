@@ -33,16 +33,17 @@ proc brdyn_in {folder args} {
     return [list $status $output]
 }
 
-# Changes one whole line of the copy's br_hsinv_1.mag; a line that is not there exactly once is an error,
-# so a redrawn cell cannot leave the case testing nothing.
-proc edit_layout {copy from to} {
-    set file [file join $copy cells br_hsinv_1 br_hsinv_1.mag]
+# Changes one whole line of the copy's layout of a cell, or removes it where to is empty; a line that
+# is not there exactly once is an error, so a redrawn cell cannot leave the case testing nothing.
+proc edit_layout {copy from to {cell br_hsinv_1}} {
+    set file [file join $copy cells $cell $cell.mag]
     set lines [split [brdyn::read_file $file] \n]
     set found [lsearch -all -exact $lines $from]
     if {[llength $found] != 1} {
-        error "br_hsinv_1.mag holds '$from' [llength $found] times"
+        error "$cell.mag holds '$from' [llength $found] times"
     }
-    brdyn::write_file $file [join [lreplace $lines $found $found $to] \n]
+    set lines [lreplace $lines $found $found {*}[expr {$to eq "" ? {} : [list $to]}]]
+    brdyn::write_file $file [join $lines \n]
 }
 
 # Applies one of the planted fault patches to the copy.

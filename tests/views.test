@@ -116,4 +116,41 @@ test labels-none {a report with no label at all names every inner net} -body {
     brdyn::check_labels br_dand2_f1 {labels none}
 } -returnCodes error -result {build/gds/br_dand2_f1.gds has no Metal1 label on N1, N2, X}
 
+test views-missing-label {views refuses br_dand2_f1 without its N2 label} -setup {
+    set copy [scratch missing_label]
+    edit_layout $copy "rlabel metal1 621 258 621 258 0 N2" "" br_dand2_f1
+} -body {
+    brdyn_in $copy views br_dand2_f1
+} -match glob -result {1 {*br_dand2_f1.gds has no Metal1 label on N2*}}
+
+test views-good-domino {views of br_dand2_f1 gives the schematic's 14 gates and its inner labels} -setup {
+    set copy [scratch good_domino]
+} -body {
+    lassign [brdyn_in $copy views br_dand2_f1] status output
+    set log [brdyn::read_file [file join $copy build run views br_dand2_f1 report.log]]
+    regexp -line {^devices = (\d+)$} $log -> devices
+    regexp -line {^labels = (.*)$} $log -> labels
+    list $status $devices $labels
+} -result {0 14 {A B CLK N1 N2 VDD VSS X Y}}
+
+# DRAWING SCRIPT
+
+test draw-reproduces {draw.tcl writes the committed br_dand2_f1.mag again, line for line} -setup {
+    set copy [scratch draw]
+    set saved $brdyn::root
+    set brdyn::root $copy
+    brdyn::template
+    set brdyn::root $saved
+    file delete [file join $copy cells br_dand2_f1 br_dand2_f1.mag]
+    set folder [file join $copy build draw]
+    file mkdir $folder
+} -body {
+    brdyn::with_folder $folder {
+        brdyn::run [file join $folder draw.log] [brdyn::tool magic] -dnull -noconsole \
+            -rcfile [brdyn::pdk_file $brdyn::magicrc] [file join $copy cells br_dand2_f1 draw.tcl]
+    }
+    string equal [brdyn::read_file [file join $copy cells br_dand2_f1 br_dand2_f1.mag]] \
+        [brdyn::read_file [file join $repository cells br_dand2_f1 br_dand2_f1.mag]]
+} -result 1
+
 cleanupTests

@@ -1,0 +1,60 @@
+// Drives br_dand2_f1's model through clean cycles and a fall of A in evaluate.
+`timescale 1ns/1ps
+module dand2_model_tb;
+  reg a = 1'b0;
+  reg b = 1'b0;
+  reg clk = 1'b0;
+  wire y;
+  integer errors = 0;
+
+  br_dand2_f1 dut (.A(a), .B(b), .CLK(clk), .Y(y));
+
+  task expect(input value, input [8*24-1:0] what);
+    if (y !== value) begin
+      $display("FAIL %0s: Y = %b, expected %b", what, y, value);
+      errors = errors + 1;
+    end
+  endtask
+
+  initial begin
+    // clean cycle: inputs rise in precharge
+    #1 a = 1'b1; b = 1'b1;
+    #1 expect(1'b0, "precharge");
+    clk = 1'b1;
+    #1 expect(1'b1, "evaluate");
+    clk = 1'b0;
+    #1 expect(1'b0, "precharge after");
+
+    // B low, A rising in evaluate
+    a = 1'b0; b = 1'b0;
+    #1 clk = 1'b1;
+    #1 expect(1'b0, "evaluate, inputs low");
+    b = 1'b1;
+    #1 expect(1'b0, "B rises");
+    a = 1'b1;
+    #1 expect(1'b1, "A rises");
+
+    // A falls in evaluate
+    a = 1'b0;
+    #1 expect(1'bx, "A falls");
+    a = 1'b1;
+    #1 expect(1'bx, "A rises again");
+    clk = 1'b0;
+    #1 expect(1'b0, "next precharge");
+
+    // B falls in evaluate while A is low
+    clk = 1'b1;
+    #1 expect(1'b1, "clean evaluate");
+    clk = 1'b0;
+    a = 1'b0;
+    #1 clk = 1'b1;
+    b = 1'b0;
+    #1 expect(1'bx, "B falls");
+    clk = 1'b0;
+    #1 expect(1'b0, "precharge clears");
+
+    if (errors == 0)
+      $display("PASS");
+    $finish;
+  end
+endmodule

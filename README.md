@@ -14,7 +14,7 @@ draw pSD, so the strips come from a template subcell of our own that KLayout wri
 | cell | function | state |
 |---|---|---|
 | br_hsinv_1 | Y = !A, high-skew inverter | drawn and signed off for drc, abutment, lvs, pex, lef and original |
-| br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and signed off for drc, abutment, lvs, pex, lef and original |
+| br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and signed off for drc, abutment, lvs, pex, lef, original and logic |
 
 The rest of the plan's cells, benches and faults are listed in signoff/pending.
 
