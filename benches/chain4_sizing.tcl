@@ -529,20 +529,23 @@ proc chain4::command_sweep {args} {
     return 0
 }
 
-# The chosen point alone, at the named corners or all of them.
-proc chain4::command_point {args} {
+# The chosen point's row at the given corners; a point that misses a rule is an error.
+proc chain4::chosen_row {corners folder} {
     variable chosen
-    set corners [expr {[llength $args] ? $args : [dict keys [brdyn::corners]]}]
-    set folder [brdyn::fresh_folder chain4 point]
     kit_netlist
-    set rows [sweep [list [point $chosen]] $corners 1 $folder]
-    set row [lindex $rows 0]
+    set row [lindex [sweep [list [point $chosen]] $corners 1 $folder] 0]
     foreach corner $corners {
         brdyn::say "$corner: [join [corner_columns $row $corner] { }] (eval ps, ratio, precharge ps, margin V, VM V)"
     }
     if {[dict get $row shortfall] ne ""} {
         brdyn::fail "the chosen point misses a rule: [dict get $row shortfall]"
     }
+    return $row
+}
+
+proc chain4::command_point {args} {
+    set corners [expr {[llength $args] ? $args : [dict keys [brdyn::corners]]}]
+    chosen_row $corners [brdyn::fresh_folder chain4 point]
     return 0
 }
 
@@ -552,13 +555,8 @@ proc chain4::command_compare {args} {
     variable chosen
     set corners [expr {[llength $args] ? $args : [dict keys [brdyn::corners]]}]
     set folder [brdyn::fresh_folder chain4 compare]
-    kit_netlist
+    set row [chosen_row $corners $folder]
     set point [point $chosen]
-    set rows [sweep [list $point] $corners 1 $folder]
-    set row [lindex $rows 0]
-    if {[dict get $row shortfall] ne ""} {
-        brdyn::fail "the chosen point misses a rule: [dict get $row shortfall]"
-    }
     set disagree {}
     foreach corner $corners {
         set first [dict get $row $corner]
@@ -622,14 +620,7 @@ proc chain4::main {argv} {
         puts stderr [usage]
         return 2
     }
-    if {[catch {command_$command {*}$arguments} message options]} {
-        if {[dict get $options -errorcode] ne {BRDYN FAIL}} {
-            puts stderr [dict get $options -errorinfo]
-        }
-        puts stderr "chain4 $command: $message"
-        return 1
-    }
-    return $message
+    return [brdyn::exit_status "chain4 $command" [list chain4::command_$command {*}$arguments]]
 }
 
 if {[info script] eq $::argv0} {

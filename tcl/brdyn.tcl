@@ -194,11 +194,17 @@ proc brdyn::main {argv} {
         puts stderr "brdyn: $command takes [expr {$wants ? {one cell} : {no argument}}]"
         return 2
     }
-    if {[catch {command_$command {*}$arguments} message options]} {
+    return [exit_status "brdyn $command" [list brdyn::command_$command {*}$arguments]]
+}
+
+# Runs a command proc and gives its exit status; a failure is printed after its label, and anything
+# but a failure of ours with its stack.
+proc brdyn::exit_status {label command} {
+    if {[catch {uplevel #0 $command} message options]} {
         if {[dict get $options -errorcode] ne {BRDYN FAIL}} {
             puts stderr [dict get $options -errorinfo]
         }
-        puts stderr "brdyn $command: $message"
+        puts stderr "$label: $message"
         return 1
     }
     return $message

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $repository benches chain4_sizing.tcl]
 
-set static_log [brdyn::read_file [file join $repository tests cases chain4_static.log]]
+set static_log [brdyn::read_file [file join $repository tests cases chain4_static_ngspice.txt]]
 
 # Swaps the two values of the static log's measures, so that the slower edge changes sides.
 proc swapped_static {text} {
@@ -196,6 +196,32 @@ test chain4-waves-garbled {a waveform file with a garbled value is refused} -set
     chain4::read_waves $file
 } -returnCodes error -match glob -result {unreadable value '0.x'*}
 
+# COMMAND LINE
+
+proc chain4_run {args} {
+    global repository
+    set status [catch {
+        exec [info nameofexecutable] [file join $repository benches chain4_sizing.tcl] {*}$args < /dev/null 2>@1
+    } output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    return [list $status $output]
+}
+
+test chain4-unknown-corner {a corner the limits do not name is refused} -body {
+    chain4_run point nokit
+} -match glob -result {1 {*chain4 point: unknown corner 'nokit' (the limits give tt, ss)*}}
+
+test chain4-bad-workers {a worker count that is no number is refused} -body {
+    chain4_run sweep -workers many
+} -match glob -result {1 {chain4 sweep: usage: *}}
+
+test chain4-unknown-command {an unknown command gives the usage} -body {
+    chain4_run nokit
+} -match glob -result {2 {usage: *}}
+
 # CHOSEN POINT
 
 # The schematic's devices as a dict name -> {w l ng}, in um.
@@ -237,9 +263,7 @@ test chain4-schematic-sizes {the schematic of br_dand2_f1 carries the chosen poi
 } -result {}
 
 test chain4-chosen-point {the chosen point meets every rule at tt and ss, and a second simulation agrees} -body {
-    set status [catch {
-        exec [info nameofexecutable] [file join $repository benches chain4_sizing.tcl] compare < /dev/null 2>@1
-    } output]
+    lassign [chain4_run compare] status output
     list $status [regexp -all -line {^(tt|ss): \w+ \S+ by \.meas, \S+ from the waveforms$} $output] $output
 } -match glob -result {0 8 *}
 
