@@ -102,7 +102,7 @@ proc chain4::kit_netlist {} {
 proc chain4::prepare {folder corner deck control} {
     variable benches
     file delete -force $folder
-    set numbers [brdyn::spice_folder $folder $corner]
+    brdyn::spice_folder $folder $corner
     brdyn::write_file [file join $folder kit.inc] \
         ".include [brdyn::path build extracted sg13g2_and2_1.spice]\n"
     set text [brdyn::read_file [file join $benches $deck]]

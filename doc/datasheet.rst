@@ -267,21 +267,40 @@ Every point is measured at tt and at ss (a point that fails at tt is not run at 
   cycle in which B high discharged N1 and N2, less the switching point VM of the output inverter from
   a DC sweep
 
-A point is taken when, at both corners, the ratio is 0.72 or less, so that extraction leaves room under
-the locked 0.8; the precharge is no longer than the evaluate, so that at 50% duty the evaluate sets the
-clock; and the share margin is at least 0.2 V, twice the locked 0.1 V. Of those, the sweep chooses the
-point with the fewest fingers in the longer device row, which sets the cell's width, and then the lower
-worse-corner ratio.
+A point is taken when it meets three rules at both corners:
 
-The grid was stack device width 1.44, 1.92, 2.4 and 2.88 um; foot 1, 1.5, 2 and 2.5 times the stack;
-precharge pMOS 0.9, 1.12 and 1.5 um; output pMOS 1.12, 2.24, 3.36 and 4.0 um; output nMOS 0.15, 0.26
-and 0.37 um; keeper length 0.5 and 1.0 um. That is 1,152 points.
+- the ratio is 0.72 or less, so that extraction leaves room under the locked 0.8
+- the precharge is no longer than the evaluate, so that at 50% duty the evaluate sets the clock
+- the share margin is at least 0.2 V, twice the locked 0.1 V
 
-``tclsh benches/chain4_sizing.tcl sweep -workers 6`` of 2026-12-20 ran 1,152 points at tt and 45 at ss
-in 566 s. The static chain took 267.6 ps rising and 221.6 ps falling at tt, and 434.0 and 352.0 ps at
-ss, close to the review's 266 and 432 ps. At tt, 790 points missed the ratio and 449 the precharge rule
-(some both). At ss, 2 more missed the precharge rule, so 43 points met every rule. Every point kept a
-share margin of 0.43 V or more at tt, so charge sharing never decided. The best point of each width:
+Of those, the sweep chooses the point with the fewest fingers in the longer device row, which sets the
+cell's width, and then the lower worse-corner ratio. Wider devices are folded into fingers of at most
+0.96 um (nMOS) and 1.12 um (pMOS). The grid has 1,152 points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - values
+   * - stack (A and B), W
+     - 1.44, 1.92, 2.4, 2.88 um
+   * - foot, W
+     - 1, 1.5, 2, 2.5 times the stack
+   * - precharge pMOS, W
+     - 0.9, 1.12, 1.5 um
+   * - output pMOS, W
+     - 1.12, 2.24, 3.36, 4.0 um
+   * - output nMOS, W
+     - 0.15, 0.26, 0.37 um
+   * - keeper, L (W 0.15 um)
+     - 0.5, 1.0 um
+
+``tclsh benches/chain4_sizing.tcl sweep -workers 6`` of 2026-12-20 ran 1,152 points at tt and 45 at ss in
+566 s, and a second run later that day wrote the same table in 531 s. The static chain took 267.6 ps
+rising and 221.6 ps falling at tt, and 434.0 and 352.0 ps at ss, close to the review's 266 and 432 ps. At
+tt, 790 points missed the ratio and 449 the precharge rule (some both). At ss, 2 more missed the
+precharge rule, so 43 points met every rule. Every point kept a share margin of 0.43 V or more at tt, so
+charge sharing never decided. The best point of each width:
 
 .. list-table::
    :header-rows: 1

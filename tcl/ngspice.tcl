@@ -16,19 +16,26 @@ proc brdyn::corners {} {
     if {![file readable $file]} {
         fail "no locked limits $limits"
     }
-    set corners [dict create]
-    foreach table [lrange [split [regsub -all {\n\s*\[} [read_file $file] "\n\x01\["] \x01] 1 end] {
-        if {![string match {\[\[corner\]\]*} $table]} {
-            continue
+    set tables {}
+    set inside 0
+    foreach line [split [read_file $file] \n] {
+        if {[regexp {^\s*\[} $line]} {
+            set inside [regexp {^\s*\[\[corner\]\]\s*$} $line]
+            if {$inside} {
+                lappend tables {}
+            }
+        } elseif {$inside && [regexp {^\s*(\w+)\s*=\s*"?([^"\s]+)"?\s*$} $line -> key value]} {
+            lset tables end [dict replace [lindex $tables end] $key $value]
         }
-        set corner [dict create]
+    }
+    set corners [dict create]
+    foreach table $tables {
         foreach key {name process vdd temp} {
-            if {![regexp -line "^\\s*$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*$" $table -> value]} {
+            if {![dict exists $table $key]} {
                 fail "a \[\[corner\]\] of $limits has no $key"
             }
-            dict set corner $key $value
         }
-        dict set corners [dict get $corner name] [dict remove $corner name]
+        dict set corners [dict get $table name] [dict filter $table key process vdd temp]
     }
     if {[dict size $corners] == 0} {
         fail "$limits has no \[\[corner\]\]"

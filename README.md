@@ -47,7 +47,7 @@ tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed"
 The sizing sweep of br_dand2_f1 runs apart from brdyn.tcl, from the repository root:
 
 ```
-tclsh benches/chain4_sizing.tcl sweep [-workers N]   # the whole grid at tt and ss, about 15 minutes on 6 cores
+tclsh benches/chain4_sizing.tcl sweep [-workers N]   # the whole grid at tt and ss, about 10 minutes with 6 workers
 tclsh benches/chain4_sizing.tcl point [CORNER ...]   # the chosen sizes alone
 tclsh benches/chain4_sizing.tcl compare [CORNER ...] # the chosen sizes by .meas and from the waveforms
 ```
