@@ -87,16 +87,7 @@ proc chain4::label {point} {
 # RUN FOLDERS
 
 proc chain4::kit_netlist {} {
-    set netlist [brdyn::path build extracted sg13g2_and2_1.spice]
-    set log [brdyn::path build chain4 extract.log]
-    file mkdir [file dirname $log]
-    brdyn::with_folder [brdyn::path] {
-        brdyn::run $log [brdyn::tool signoff] extract $brdyn::config sg13g2_and2_1
-    }
-    if {![file readable $netlist] || ![regexp -line {^\.subckt sg13g2_and2_1\M} [brdyn::read_file $netlist]]} {
-        brdyn::fail "signoff extract wrote no netlist for sg13g2_and2_1 (log [brdyn::relative $log])"
-    }
-    return $netlist
+    brdyn::extract sg13g2_and2_1 [brdyn::path build chain4 extract.log]
 }
 
 proc chain4::prepare {folder corner deck control} {

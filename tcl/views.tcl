@@ -218,9 +218,13 @@ proc brdyn::check_template {cell ours folder} {
 
 # EXTRACTION
 
-proc brdyn::extract {cell} {
+# Kit cells too: signoff extracts them from the kit's layout.
+proc brdyn::extract {cell {log ""}} {
     variable config
-    set log [path build run views $cell extract.log]
+    if {$log eq ""} {
+        set log [path build run views $cell extract.log]
+    }
+    file mkdir [file dirname $log]
     set netlist [path build extracted $cell.spice]
     file delete -force $netlist
     with_folder [path] {
