@@ -68,32 +68,72 @@ proc brdyn::parallel {jobs limit} {
 
 # ALL
 
-# Views of every listed cell, one process and one run folder a cell.
+# Runs one command line per job and fails naming every job that failed.
+proc brdyn::run_jobs {what jobs} {
+    set failed {}
+    dict for {name result} [parallel $jobs [workers]] {
+        lassign $result status output
+        puts -nonewline $output
+        if {$status != 0} {
+            lappend failed $name
+        }
+    }
+    if {[llength $failed] > 0} {
+        fail "$what failed for [join $failed {, }]"
+    }
+}
+
+# Views of every listed cell, then char of every cell at every corner, one process and one run
+# folder a job; the Liberty and Verilog are assembled once all jobs are done.
 proc brdyn::command_all {} {
     set cells [library_cells]
     template
     set start [clock milliseconds]
-    set limit [workers]
+    set tclsh [info nameofexecutable]
+
     set jobs [dict create]
     foreach cell $cells {
-        dict set jobs $cell [list [info nameofexecutable] [path brdyn.tcl] views $cell]
+        dict set jobs $cell [list $tclsh [path brdyn.tcl] views $cell]
     }
-    set results [parallel $jobs $limit]
+    run_jobs views $jobs
 
-    set failed {}
-    dict for {cell result} $results {
-        lassign $result status output
-        puts -nonewline $output
-        if {$status != 0} {
-            lappend failed $cell
+    set corners [dict keys [corners]]
+    set jobs [dict create]
+    foreach cell $cells {
+        foreach corner $corners {
+            dict set jobs "$cell $corner" [list $tclsh [path brdyn.tcl] char $cell -corners $corner -assemble 0]
         }
     }
-    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
-    if {[llength $failed] > 0} {
-        fail "views failed for [join $failed {, }]"
+    run_jobs char $jobs
+    foreach corner $corners {
+        assemble_library $corner
     }
-    say "all: views of [llength $cells] cells in $seconds s with $limit workers"
+    write_verilog
+    char_summary $cells $corners
+
+    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    say "all: views and char of [llength $cells] cells at [join $corners {, }] in $seconds s with [workers] workers"
     return 0
+}
+
+# Transients and ngspice seconds of each corner, summed over the cells, for CI's stage table.
+proc brdyn::char_summary {cells corners} {
+    set lines {}
+    foreach corner $corners {
+        set transients 0
+        set seconds 0.0
+        foreach cell $cells {
+            set file [file join [char_folder $cell $corner] count]
+            if {![file readable $file]
+                    || ![regexp {^transients (\d+) seconds ([\d.]+)$} [string trim [read_file $file]] -> count time]} {
+                fail "no count of char $cell $corner in [relative $file]"
+            }
+            incr transients $count
+            set seconds [expr {$seconds + $time}]
+        }
+        lappend lines [format "%s %d %.1f" $corner $transients $seconds]
+    }
+    write_file [path build char summary] [join $lines \n]\n
 }
 
 # CHECK

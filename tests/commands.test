@@ -3,8 +3,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # ENTRY
 
 test command-unknown {a command not built yet is refused as unknown} -body {
-    brdyn_in $repository char br_hsinv_1
-} -match glob -result {2 {*unknown command 'char'*}}
+    brdyn_in $repository share br_dand2_f1
+} -match glob -result {2 {*unknown command 'share'*}}
 
 test command-none {no command gives the usage} -body {
     brdyn_in $repository

@@ -13,8 +13,8 @@ draw pSD, so the strips come from a template subcell of our own that KLayout wri
 
 | cell | function | state |
 |---|---|---|
-| br_hsinv_1 | Y = !A, high-skew inverter | drawn and signed off for drc, abutment, lvs, pex, lef and original |
-| br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and signed off for drc, abutment, lvs, pex, lef, original and logic |
+| br_hsinv_1 | Y = !A, high-skew inverter | drawn and characterised; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
+| br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and characterised without constraint groups; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
 
 The rest of the plan's cells, benches and faults are listed in signoff/pending.
 
@@ -30,7 +30,7 @@ means every failure is listed in signoff/pending.
 On a fresh machine, from the repository root:
 
 ```
-tclsh brdyn.tcl all     # views of every cell
+tclsh brdyn.tcl all     # views and char of every cell
 tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed"
 ```
 
@@ -38,11 +38,12 @@ tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed"
 |---|---|
 | `views CELL` | Magic writes build/gds/CELL.gds and build/lef/CELL.lef from cells/CELL/CELL.mag, then `signoff extract` writes build/extracted/CELL.spice |
 | `check CELL` | `signoff run --only drc,lvs` for that cell alone, on a one-cell copy of signoff/brdyn.toml under build/check/CELL, printing signoff as it is |
-| `all` | `views` of every cell listed in signoff/brdyn.toml, in parallel |
+| `char CELL [-corners tt,ss]` | one ngspice session per corner on build/extracted/CELL.spice; writes the cell's Liberty group under build/char/CELL/CORNER, then build/lib/brdyn_tt_1p20V_25C.lib, build/lib/brdyn_ss_1p08V_125C.lib and build/verilog/brdyn.v from every listed cell characterised so far (`-assemble 0` leaves that last step out) |
+| `all` | `views` of every cell listed in signoff/brdyn.toml, then `char` of every cell at every corner, in parallel, then the Liberty and Verilog once |
 | `publish` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/ for a commit |
 | `test` | the tcltest files under tests/ |
 
-`char`, `share`, `hold`, `rate`, `effort` and `block` are not built yet and are refused as unknown.
+`share`, `hold`, `rate`, `effort` and `block` are not built yet and are refused as unknown.
 
 The sizing sweep of br_dand2_f1 runs apart from brdyn.tcl, from the repository root:
 
@@ -55,7 +56,7 @@ tclsh benches/chain4_sizing.tcl compare [CORNER ...] # the chosen sizes by .meas
 It writes build/chain4/sweep/sweep.csv, one row per point with its figures at each corner and the rule
 it misses. doc/datasheet.rst gives the rules and the result.
 Every command writes under build/ alone, except `publish`. CI never runs `publish`, so signoff's rebuilt
-check compares the committed LEF with a fresh one.
+check compares the committed LEF, Liberty and Verilog with fresh ones.
 
 ## Layout of the repository
 
@@ -66,6 +67,7 @@ check compares the committed LEF with a fresh one.
 | klayout/ | KLayout Python: the template writer and the cell report that `views` checks each GDS with |
 | tcl/ | the Tcl behind brdyn.tcl |
 | lef/ | LEF abstracts, committed by `publish` |
+| lib/, verilog/ | Liberty of each corner and the Verilog models with specify delays, written by `char` and committed by `publish` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files, with cases/ written here and fixtures/ from elsewhere |
 | doc/ | datasheet, row template, design review and timing model rules |
