@@ -37,11 +37,12 @@ Cells
    * - br_hsinv_1
      - Y = !A, high-skew
      - 1.44 um, 3 sites
-     - drawn, drc, abutment, lvs, pex, lef and original pass
+     - drawn and characterised, drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass
    * - br_dand2_f1
      - Y = CLK & A & B, footed domino
      - 5.76 um, 12 sites
-     - sized by the chain4 sweep, drawn, drc, abutment, lvs, pex, lef, original and logic pass
+     - sized by the chain4 sweep, drawn and characterised without constraint groups, drc, abutment, lvs, pex,
+       lef, original, logic, liberty and arcs pass
 
 Every other cell of the plan is listed as open in signoff/pending until it is drawn.
 
@@ -120,7 +121,53 @@ br_hsinv_1.area_um2 and br_hsinv_1.wiring_fF) and the kit's LEF and schematic:
      - 1.12 / 0.74 um
      - not extracted
 
-Delay, slew, pin capacitance, leakage and energy wait for ``char`` and are not given yet.
+At an input slew of 0.216 ns and a load of 17.3 fF (about four inverter inputs), from ``tclsh brdyn.tcl
+char`` (build/char/report_tt.txt and report_ss.txt, RUN). The kit's figures are read from its Liberty at
+the same slew and load, interpolated between its table points as an STA tool would.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - tt
+     - sg13g2_inv_1, tt
+     - ss
+     - sg13g2_inv_1, ss
+   * - A to Y rising
+     - 144.8 ps
+     - 141.9 ps
+     - 186.0 ps
+     - 191.9 ps
+   * - A to Y falling
+     - 190.2 ps
+     - 135.4 ps
+     - 257.7 ps
+     - 184.3 ps
+
+The rise matches the kit's inverter and the fall is 40% slower, which is the point of the half-width
+nMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - capacitance of A
+     - 2.69 fF
+     - 2.60 fF
+   * - leakage, mean of the two states
+     - 44.9 pW
+     - 263.4 pW
+   * - energy, Y rising (rise_power)
+     - 3.43 fJ
+     - 2.72 fJ
+   * - energy, Y falling (fall_power)
+     - -0.47 fJ
+     - -0.27 fJ
+
+The fall energy is slightly negative because the rising input couples into Y through the gate overlap
+and the pMOS returns that charge to VDD while it turns off.
 
 br_dand2_f1
 -----------
@@ -244,7 +291,141 @@ The cell is 2.4 times the kit's AND2, because the nMOS row holds nine fingers. T
 about 5 um.
 
 The Verilog model gives Y = CLK & A & B. A fall of A or B while CLK is high sets Y to X until CLK
-falls. Delays, constraints, pin capacitance, leakage and energy wait for ``char``.
+falls.
+
+At the same point as br_hsinv_1 (0.216 ns, 17.3 fF), from the same run. The evaluate and data arcs are
+set beside the kit AND2's rising A to X, and the precharge arc beside its falling A to X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - tt
+     - sg13g2_and2_1, tt
+     - ss
+     - sg13g2_and2_1, ss
+   * - evaluate, CLK rising to Y rising
+     - 113.1 ps
+     - 179.7 ps
+     - 170.9 ps
+     - 260.6 ps
+   * - precharge, CLK falling to Y falling
+     - 306.2 ps
+     - 162.4 ps
+     - 457.5 ps
+     - 235.3 ps
+   * - A rising in evaluate to Y rising
+     - 113.8 ps
+     - 179.7 ps
+     - 166.6 ps
+     - 260.6 ps
+   * - B rising in evaluate to Y rising
+     - 127.0 ps
+     - 183.2 ps
+     - 183.5 ps
+     - 268.6 ps
+
+The evaluate edge is 37% faster than the kit's AND2, and the precharge about twice as slow, because the
+output nMOS is 0.15 um. The precharge only has to finish within the low phase, which the phase-width
+constraints will bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - capacitance of CLK, rising / falling
+     - 9.14 / 8.72 fF
+     - 8.72 / 8.29 fF
+   * - capacitance of A, rising / falling
+     - 3.87 / 2.15 fF
+     - 3.74 / 2.12 fF
+   * - capacitance of B, rising / falling
+     - 3.65 / 2.10 fF
+     - 3.50 / 2.08 fF
+   * - leakage, mean of the eight states
+     - 250.8 pW
+     - 1147.7 pW
+   * - leakage, least state
+     - 147.8 pW (A, B and CLK low)
+     - 735.9 pW (A, B and CLK high)
+   * - leakage, greatest state
+     - 383.4 pW (A, B and CLK high)
+     - 1572.1 pW (A and B high, CLK low)
+   * - energy of an evaluate, CLK rising (rise_power)
+     - 6.31 fJ
+     - 4.99 fJ
+   * - energy of a precharge, CLK falling (fall_power)
+     - 21.23 fJ
+     - 16.58 fJ
+   * - energy of A rising in evaluate (rise_power)
+     - 8.07 fJ
+     - 6.39 fJ
+
+A rising input takes more charge than a falling one. It rises in evaluate with its device's source near
+VSS, while it falls in precharge with the source near VDD less a threshold, so that less channel charge
+is left to remove. The constraint groups (setup_rising,
+hold_falling, setup_falling and the CLK pulse widths) are not characterised yet and are listed in
+signoff/pending.
+
+Characterisation
+----------------
+
+``tclsh brdyn.tcl char CELL`` simulates build/extracted/CELL.spice as ``signoff extract`` writes it, with
+the kit's models (cornerMOSlv.lib, mos_tt or mos_ss) at the corner's VDD and temperature. Each cell and
+corner is one ngspice session with one thread, and every point is a transient of its own within it.
+
+Every input is a straight ramp from rail to rail whose 20-80% time is the slew, as the Liberty header
+states. Delays are taken at 50% of VDD, and transitions are the 20-80% time. The grid has five slews and
+five loads, spread evenly in log over the kit's range for sg13g2_and2_1 at that corner (18.6 ps to
+2.507 ns, 1 fF to 0.3 pF), so that the points crowd where the tables bend.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - transient
+   * - br_hsinv_1
+     - A to Y, negative_unate, rise and fall
+     - A rises, and falls once Y has settled
+   * - br_dand2_f1
+     - evaluate, CLK rising_edge, cell_rise and rise_transition
+     - A and B high, CLK rises
+   * - br_dand2_f1
+     - precharge, CLK falling_edge, cell_fall and fall_transition
+     - the same transient, CLK falls once Y has settled
+   * - br_dand2_f1
+     - A and B, positive_unate, cell_rise and rise_transition
+     - CLK high with a 50 ps edge, the other input high, the pin rises, then CLK falls and the pin falls
+       in precharge
+
+Windows are sized to each point. A probe transient per cell and corner times how long Y takes to settle
+within 5% of its rail after the fastest edge into the largest load. A window is then the input ramp, plus
+0.3 ns, plus 1.5 times that settling time scaled to the point's load. Y must end every window within 5%
+of its rail, or ``char`` stops. The largest step is a tenth of the fastest output edge the point can
+have, and at most 20 ps.
+
+Pin capacitance is the charge that the input's source delivers on its rising and on its falling edge,
+over VDD, at 0.216 ns and 1 fF. Leakage is the DC power of every input state from all sources, the
+inputs' gate current included. Energy is the charge from VDD over each window times VDD, less the mean
+leakage over the window and, where Y rises, less the load's C VDD^2.
+
+The Verilog models in verilog/brdyn.v carry specify delays from the tt Liberty at the third slew and the
+second load (0.216 ns, 4.16 fF), and the test ``specify-committed`` (tests/liberty.test) reads each one
+back to its table entry.
+
+In the CI run RUN, ``char`` ran 102 transients at each corner, 26 for br_hsinv_1 and 76 for br_dand2_f1,
+each with its probe, so 204 for both corners against the plan's budget of 8,000 for the whole library.
+Its ngspice sessions took 23.3 s at tt and 24.4 s at ss, summed over the cells, which ran two at a time on
+two cores. The windows of br_dand2_f1's precharge reach 20 ns at 0.3 pF, so its transients took about
+0.3 s each against 0.08 s for br_hsinv_1. The constraint groups, which the plan counts at about 2,200
+transients a corner for the whole library, are not characterised yet.
+
+In the same run signoff's arcs check simulated every table again at one grid point and at each sharp
+bend, and all 103 of its items passed: delays and slews within 5% or 2 ps, pin capacitance, leakage and
+energy within a factor of 1.35.
 
 Chain4 sizing sweep
 -------------------

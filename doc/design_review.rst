@@ -99,7 +99,8 @@ step is open, and it stands in signoff/pending until that step exists and passes
      - high
      - Constraint tables of 2 x 2 with at most 6 steps, windows and steps sized per point, a 10 ns largest step for
        long benches, and 8,000 transients for both corners. Every stage prints its time and transient count.
-     - open: CI stage table under ``taskset -c 0,1`` once char exists (empty HOME, under 60 minutes)
+     - Partly: the CI run RUNREF under ``taskset -c 0,1`` with an empty HOME (COUNTREF). Open until the constraint
+       groups and the benches run in CI (plan:ci:budget).
    * - B2
      - Against the kit chain's 266 ps (tt) and 432 ps (ss) the 4-deep ratio stayed at 0.82 to 0.91 at tt with 1 fF of
        wiring on X and Y, whatever the stack and foot. br_hsinv_1 switches only 36 mV above sg13g2_inv_1.
@@ -134,50 +135,86 @@ step is open, and it stands in signoff/pending until that step exists and passes
    * - LOW2
      - The relabelled precharge arc is caught by the liberty check, not arcs.
      - low
-     - The planted fault "precharge arc labelled rise" names liberty as the check that must fail.
-     - open: the planted fault run once ``char`` writes Liberty
+     - The planted fault precharge_arc_rise names liberty as the check that must fail.
+     - The fault precharge_arc_rise (tests/faults/precharge_arc_rise.patch) in every ``signoff run``. In the CI
+       run of RUNREF it was caught by liberty item br_dand2_f1/tt/senses ("CLK-Y is rising_edge, and by the
+       function Y falls as CLK falls").
+   * - F1
+     - The precharge arc of br_dand2_f1 is written with timing_type rising_edge in the tt Liberty, so an STA tool
+       times Y's fall from CLK's rise.
+     - planted
+     - Must fail signoff's liberty check (LOW2).
+     - As LOW2.
 
-Second review
--------------
+Later findings
+--------------
 
-A later reading of the plan found five more cases in characterisation and the Verilog models. Nothing was
-simulated, and every case concerns a part not built yet, so each stands in signoff/pending under its key.
+A later reading of the plan found R1 to R5 in characterisation and the Verilog models, and the budget
+arithmetic (R6). A review of the revised characterisation with OpenSTA 3.1 found R7 and R8. The plan was
+changed for each. A row that waits for a later part stands in signoff/pending under its key.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 16 36 16
+   :widths: 6 30 8 30 26
 
-   * - case
-     - where in the plan
-     - rule the part must follow
-     - status
-   * - setup_rising and hold_falling, measured from the next rise and the last fall, pass a data fall launched by a
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - setup_rising and hold_falling, measured from the next rise and the last fall, pass a data fall launched by a
        rising-edge flop. With br_dbuf_f1 fed from a kit flop at a 1 ns period, A falls in mid-evaluate, 0.15 ns after
        CLK rises.
-     - Characterisation, the non-rising constraint
-     - A data fall launched on CLK's rising edge is checked against that same edge, by a no-change or zero-cycle check
-       or by a shipped SDC exception. A test shows OpenSTA reporting a violation from a kit flop to br_dbuf_f1.
-     - not built yet, plan:review2:1
-   * - A constraint judged on Y's final value accepts a point where Y pulses high during evaluate and falls back. That
+     - high
+     - A data fall launched on CLK's rising edge is checked against that edge (R7 gives the form).
+     - open: plan:review2:1
+   * - R2
+     - A constraint judged on Y's final value accepts a point where Y pulses high during evaluate and falls back. That
        pulse fires the next domino stage, which cannot recover before precharge.
-     - Characterisation, the bisection on the output's final value
+     - high
      - A bisection point that should give Y = 0 fails if Y exceeds 10% of VDD at any time during evaluate. The
        re-simulation test uses the same criterion.
-     - not built yet, plan:review2:2
-   * - Nothing checks that a gate finishes precharge while CLK is low or evaluate while CLK is high. A short low phase
+     - open: plan:review2:2
+   * - R3
+     - Nothing checks that a gate finishes precharge while CLK is low or evaluate while CLK is high. A short low phase
        or a data rise just before CLK falls passes timing.
-     - Characterisation, the table of Liberty groups
-     - A characterised min_pulse_width_low on CLK, and setup_falling with rise_constraint tables on every data pin.
-     - not built yet, plan:review2:3
-   * - Measured from CLK falling, hold_falling carries the bench's clock width. With CLK high for 2 ns it comes out
+     - high
+     - min_pulse_width_high and min_pulse_width_low on CLK, and setup_falling with rise_constraint tables on every
+       data pin.
+     - open: plan:review2:3
+   * - R4
+     - Measured from CLK falling, hold_falling carries the bench's clock width. With CLK high for 2 ns it comes out
        near -1.95 ns, and at a 0.5 ns high phase it then accepts a pulse on A too short to discharge X.
-     - Characterisation, the non-rising constraint
+     - medium
      - hold_falling is characterised with the input rising at the latest time that still evaluates before CLK falls,
        and no value below zero is written.
-     - not built yet, plan:review2:4
-   * - The footless cell's Verilog precharges on CLK falling, but br_dand2_u1 holds Y high until its inputs fall (L3),
+     - open: plan:review2:4
+   * - R5
+     - The footless cell's Verilog precharges on CLK falling, but br_dand2_u1 holds Y high until its inputs fall (L3),
        so a gate-level run hides too short a precharge.
-     - Characterisation, the Verilog model
+     - high
      - In ``_u`` models Y falls only when CLK is low and the pull-down no longer conducts, and if CLK rises first Y
        goes to X. A test drives a chain with too short a precharge.
-     - not built yet, plan:review2:5
+     - open: plan:review2:5
+   * - R6
+     - B1's 53 to 130 minutes do not follow from its counts, the plan counted 66 constraint tables where its pins give
+       62, and at 1 s a transient 8,000 transients take 67 minutes on 2 cores.
+     - medium
+     - The count was redone with R3's groups (about 7,200 transients for both corners), the cost taken from a
+       one-thread timing of windowed transients, and long windows kept to the hold bench. Every CI run prints
+       char's transients and ngspice seconds for each corner.
+     - The CI run of RUNREF: COUNTREF
+   * - R7
+     - A kit flop driving A of a domino AND2 passes hold by +0.763 ns in OpenSTA 3.1. No-change groups change nothing,
+       zero-cycle checks either still pass, fail the legal precharge race or empty the pulse-width report.
+     - high
+     - The library ships ``set_multicycle_path -1 -hold -rise_from [all_registers -rise_clock CLK -edge_triggered]
+       -fall_to`` the domino data pins.
+     - open: plan:review2:1 (the OpenSTA test with the constraint groups)
+   * - R8
+     - "30% short" tests nothing for hold_falling, which R4 clamps to zero, nor for a setup of a few bisection steps.
+     - medium
+     - Short by the larger of 30% and two bisection steps, at the grid point of largest magnitude, and hold_falling
+       on its raw value before the clamp.
+     - open: plan:test:constraints

@@ -37,6 +37,23 @@ namespace eval brdyn {
 
     # the Verilog's specify delays come from this corner
     variable verilog_corner tt
+
+    # DATASHEET
+    # figures at this grid point (slew index, load index), each delay beside a kit arc read from the
+    # kit's Liberty at the same slew and load
+    variable report_point {2 2}
+    variable kit_arcs {
+        br_hsinv_1 {
+            static cell_rise "A to Y rising"                  {sg13g2_inv_1 Y A cell_rise}
+            static cell_fall "A to Y falling"                 {sg13g2_inv_1 Y A cell_fall}
+        }
+        br_dand2_f1 {
+            clock cell_rise  "evaluate, CLK rising"           {sg13g2_and2_1 X A cell_rise}
+            clock cell_fall  "precharge, CLK falling"         {sg13g2_and2_1 X A cell_fall}
+            data:A cell_rise "A rising in evaluate"           {sg13g2_and2_1 X A cell_rise}
+            data:B cell_rise "B rising in evaluate"           {sg13g2_and2_1 X B cell_rise}
+        }
+    }
 }
 
 # CORNER NAMES
@@ -187,7 +204,7 @@ proc brdyn::window {ramp load settle cmax} {
 
 # Largest step: a tenth of the fastest output edge the point measures. That edge is taken as no
 # faster than a tenth of the input ramp, 0.4 of the probe's settling time scaled to the load, or 10 ps,
-# whichever is slowest; steps of 20 ps and more shifted the fastest slews by half.
+# whichever is slowest. A 20 ps step read br_dand2_f1's 12 ps output transition into 1 fF as 18 ps.
 proc brdyn::largest_step {ramp load cmax settles} {
     variable step_most
     set fastest [tcl::mathfunc::min {*}[lmap settle $settles {
@@ -701,6 +718,48 @@ proc brdyn::library_header {corner grid} {
     return [join $lines \n]\n
 }
 
+# DATASHEET REPORT
+
+# The cell's figures at the report point, with the kit's delay at the same slew and load.
+proc brdyn::char_report {cell corner grid results} {
+    variable report_point
+    variable kit_arcs
+    lassign $report_point i j
+    lassign $grid slews loads
+    set slew [lindex $slews $i]
+    set load [lindex $loads $j]
+    set tables [dict get $results tables]
+    set kit [read_file [kit_library $corner]]
+    set lines [list "$cell at $corner, input slew $slew ns, load $load pF" \
+        [format "%-28s %9s %9s   %s" arc ps "kit ps" "kit arc"]]
+    foreach {arc quantity label reference} [dict get $kit_arcs $cell] {
+        set ours [expr {[lindex [dict get $tables $arc $quantity] $i $j] * 1000}]
+        lassign $reference kit_cell pin related table
+        set entry [liberty_table $kit $kit_cell $pin $related "" $table]
+        set theirs [expr {[liberty_interpolate $entry $slew $load "$kit_cell $related $table"] * 1000}]
+        lappend lines [format "%-28s %9.1f %9.1f   %s %s to %s %s" $label $ours $theirs $kit_cell $related $pin \
+            [string map {cell_ {}} $table]]
+    }
+    foreach {arc quantities} $tables {
+        foreach quantity {rise_power fall_power} {
+            if {[dict exists $quantities $quantity]} {
+                lappend lines [format "energy %-21s %9.2f fJ" "$arc $quantity" \
+                    [expr {[lindex [dict get $quantities $quantity] $i $j] * 1000}]]
+            }
+        }
+    }
+    dict for {pin edges} [dict get $results capacitance] {
+        lappend lines [format "capacitance %-16s %9.2f fF rising, %.2f fF falling" $pin \
+            [expr {[dict get $edges rise] * 1000}] [expr {[dict get $edges fall] * 1000}]]
+    }
+    set leakages [dict get $results leakage]
+    set states [lsort -real -stride 2 -index 1 $leakages]
+    lappend lines [format "leakage %-20s %9.1f pW mean, %.1f (%s) to %.1f (%s)" "" \
+        [expr {[tcl::mathop::+ {*}[dict values $leakages]] / [dict size $leakages]}] \
+        [lindex $states 1] [lindex $states 0] [lindex $states end] [lindex $states end-1]]
+    return [join $lines \n]\n
+}
+
 # CHAR
 
 proc brdyn::char_folder {cell corner} {
@@ -741,6 +800,7 @@ proc brdyn::char_corner {cell corner} {
     set results [char_results $info $vdd $grid $points $states $blocks $where]
 
     write_file [file join $folder $cell.lib] [cell_group $cell $info $grid $results]
+    write_file [file join $folder report.txt] [char_report $cell $corner $grid $results]
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
     set transients [expr {[llength $points] + 1}]
     write_file [file join $folder count] "transients $transients seconds $seconds\n"
@@ -751,18 +811,22 @@ proc brdyn::char_corner {cell corner} {
 proc brdyn::assemble_library {corner} {
     set grid [char_grid $corner]
     set text [library_header $corner $grid]
+    set report ""
     set missing {}
     foreach cell [library_cells] {
         set part [file join [char_folder $cell $corner] $cell.lib]
-        if {![file readable $part]} {
+        set figures [file join [char_folder $cell $corner] report.txt]
+        if {![file readable $part] || ![file readable $figures]} {
             lappend missing $cell
             continue
         }
         append text [read_file $part]
+        append report [read_file $figures] \n
     }
     append text "\}\n"
     set file [library_file $corner]
     write_file $file $text
+    write_file [path build char report_$corner.txt] $report
     if {[llength $missing] > 0} {
         say "char: [relative $file] lacks [join $missing {, }], not characterised at $corner"
     } else {

@@ -341,3 +341,31 @@ proc brdyn::liberty_point {table slew load what} {
     }
     return [list [lindex $slews $slew] [lindex $loads $load] [lindex [dict get $table values] $slew $load]]
 }
+
+# Bilinear value of a table between its index points, as an STA tool reads it; a point outside the
+# indexes is refused rather than extrapolated.
+proc brdyn::liberty_interpolate {table slew load what} {
+    set slews [dict get $table index_1]
+    set loads [dict get $table index_2]
+    set values [dict get $table values]
+    lassign [liberty_bracket $slews $slew "$what slew"] i0 i1 u
+    lassign [liberty_bracket $loads $load "$what load"] j0 j1 v
+    set low [expr {(1 - $v) * [lindex $values $i0 $j0] + $v * [lindex $values $i0 $j1]}]
+    set high [expr {(1 - $v) * [lindex $values $i1 $j0] + $v * [lindex $values $i1 $j1]}]
+    return [expr {(1 - $u) * $low + $u * $high}]
+}
+
+# The two index points around a value, and the value's fraction of the way between them.
+proc brdyn::liberty_bracket {index value what} {
+    if {$value < [lindex $index 0] || $value > [lindex $index end]} {
+        fail "$what $value lies outside [lindex $index 0] to [lindex $index end]"
+    }
+    for {set i 0} {$i < [llength $index] - 2} {incr i} {
+        if {$value <= [lindex $index $i+1]} {
+            break
+        }
+    }
+    set low [lindex $index $i]
+    set high [lindex $index $i+1]
+    return [list $i [expr {$i + 1}] [expr {($value - $low) / double($high - $low)}]]
+}

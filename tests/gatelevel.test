@@ -5,7 +5,6 @@ source [file join $repository tcl verilog.tcl]
 set sample_liberty [file join $repository tests cases lib_sample.lib]
 set committed_verilog [file join $repository verilog brdyn.v]
 set committed_liberty [file join $repository lib brdyn_tt_1p20V_25C.lib]
-testConstraint committedModels [expr {[file exists $committed_verilog] && [file exists $committed_liberty]}]
 
 # Compiles a testbench with a Verilog library, specify delays on, and returns what the simulation printed.
 proc simulate_gates {name testbench verilog args} {
@@ -93,11 +92,11 @@ test gate-dand2-untimed {the model without a specify block fails the early check
 
 # COMMITTED MODELS
 
-test gate-dand2-committed {the committed br_dand2_f1 model against the committed tt Liberty} -constraints committedModels -body {
+test gate-dand2-committed {the committed br_dand2_f1 model against the committed tt Liberty} -body {
     dand2_gates dand2_committed $committed_verilog $committed_liberty
 } -result {{evaluate ok} {precharge ok} {data A ok} {data B ok} PASS}
 
-test gate-hsinv-committed {the committed br_hsinv_1 model against the committed tt Liberty} -constraints committedModels -body {
+test gate-hsinv-committed {the committed br_hsinv_1 model against the committed tt Liberty} -body {
     hsinv_gates hsinv_committed $committed_verilog $committed_liberty
 } -result {{rise ok} {fall ok} PASS}
 

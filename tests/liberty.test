@@ -6,7 +6,6 @@ set cases [file join $repository tests cases]
 set sample [brdyn::read_file [file join $cases lib_sample.lib]]
 set committed_verilog [file join $repository verilog brdyn.v]
 set committed_liberty [file join $repository lib brdyn_tt_1p20V_25C.lib]
-testConstraint committedModels [expr {[file exists $committed_verilog] && [file exists $committed_liberty]}]
 
 proc kit_liberty {corner} {
     return [brdyn::read_file [brdyn::pdk_file \
@@ -178,12 +177,40 @@ test assemble-unlisted {a cell without specify paths in the table fails} -body {
 
 # COMMITTED MODELS
 
-test committed-pair {verilog/brdyn.v and the tt Liberty are committed together or not at all} -body {
-    expr {[file exists $committed_verilog] == [file exists $committed_liberty]}
-} -result 1
-
-test specify-committed {the committed models agree with the committed tt Liberty} -constraints committedModels -body {
+test specify-committed {the committed models agree with the committed tt Liberty} -body {
     brdyn::check_specify $committed_verilog $committed_liberty
 } -result {}
+
+# INTERPOLATION
+
+test interpolate-grid-point {on an index point the table's own entry is returned} -body {
+    set table [brdyn::liberty_table [kit_liberty typ_1p20V_25C] sg13g2_and2_1 X A "" cell_rise]
+    brdyn::liberty_interpolate $table 0.174 0.0234 here
+} -result {0.190195}
+
+test interpolate-middle {midway in slew and load gives the mean of the four corners, 0.20109 by hand} -body {
+    set table [brdyn::liberty_table [kit_liberty typ_1p20V_25C] sg13g2_and2_1 X A "" cell_rise]
+    format %.5f [brdyn::liberty_interpolate $table 0.1353 0.0312 here]
+} -result {0.20109}
+
+test interpolate-slew-weight {a quarter of the way in slew weighs the lower row three to one} -body {
+    set table [dict create index_1 {1.0 2.0} index_2 {1.0 2.0} values {{10.0 10.0} {30.0 30.0}}]
+    list [brdyn::liberty_interpolate $table 1.25 1.5 here] [brdyn::liberty_interpolate $table 1.75 1.5 here]
+} -result {15.0 25.0}
+
+test interpolate-load-weight {a quarter of the way in load weighs the lower column three to one} -body {
+    set table [dict create index_1 {1.0 2.0} index_2 {1.0 2.0} values {{10.0 30.0} {10.0 30.0}}]
+    list [brdyn::liberty_interpolate $table 1.5 1.25 here] [brdyn::liberty_interpolate $table 1.5 1.75 here]
+} -result {15.0 25.0}
+
+test interpolate-past-slew {a slew just past the last index is refused} -body {
+    set table [dict create index_1 {1.0 2.0} index_2 {1.0 2.0} values {{10.0 30.0} {10.0 30.0}}]
+    brdyn::liberty_interpolate $table 2.001 1.5 here
+} -returnCodes error -result {here slew 2.001 lies outside 1.0 to 2.0}
+
+test interpolate-under-load {a load just under the first index is refused} -body {
+    set table [dict create index_1 {1.0 2.0} index_2 {1.0 2.0} values {{10.0 30.0} {10.0 30.0}}]
+    brdyn::liberty_interpolate $table 1.5 0.999 here
+} -returnCodes error -result {here load 0.999 lies outside 1.0 to 2.0}
 
 cleanupTests
