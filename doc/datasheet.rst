@@ -122,7 +122,7 @@ br_hsinv_1.area_um2 and br_hsinv_1.wiring_fF) and the kit's LEF and schematic:
      - not extracted
 
 At an input slew of 0.216 ns and a load of 17.3 fF (about four inverter inputs), from ``tclsh brdyn.tcl
-char`` (build/char/report_tt.txt and report_ss.txt, RUN). The kit's figures are read from its Liberty at
+char`` (build/char/report_tt.txt and report_ss.txt) in the CI run of 2026-12-20 on commit 13e875d. The kit's figures are read from its Liberty at
 the same slew and load, interpolated between its table points as an STA tool would.
 
 .. list-table::
@@ -416,9 +416,9 @@ The Verilog models in verilog/brdyn.v carry specify delays from the tt Liberty a
 second load (0.216 ns, 4.16 fF), and the test ``specify-committed`` (tests/liberty.test) reads each one
 back to its table entry.
 
-In the CI run RUN, ``char`` ran 102 transients at each corner, 26 for br_hsinv_1 and 76 for br_dand2_f1,
+In the CI run of 2026-12-20 on commit 13e875d, ``char`` ran 102 transients at each corner, 26 for br_hsinv_1 and 76 for br_dand2_f1,
 each with its probe, so 204 for both corners against the plan's budget of 8,000 for the whole library.
-Its ngspice sessions took 23.3 s at tt and 24.4 s at ss, summed over the cells, which ran two at a time on
+Its ngspice sessions took 24.4 s at tt and 27.1 s at ss, summed over the cells, which ran two at a time on
 two cores. The windows of br_dand2_f1's precharge reach 20 ns at 0.3 pF, so its transients took about
 0.3 s each against 0.08 s for br_hsinv_1. The constraint groups, which the plan counts at about 2,200
 transients a corner for the whole library, are not characterised yet.

@@ -99,7 +99,8 @@ step is open, and it stands in signoff/pending until that step exists and passes
      - high
      - Constraint tables of 2 x 2 with at most 6 steps, windows and steps sized per point, a 10 ns largest step for
        long benches, and 8,000 transients for both corners. Every stage prints its time and transient count.
-     - Partly: the CI run RUNREF under ``taskset -c 0,1`` with an empty HOME (COUNTREF). Open until the constraint
+     - Partly: the CI run of 2026-12-20 on commit 13e875d under ``taskset -c 0,1`` with an empty HOME ended in
+       371 s of stages, and ``char`` of both cells took 102 transients at each corner. Open until the constraint
        groups and the benches run in CI (plan:ci:budget).
    * - B2
      - Against the kit chain's 266 ps (tt) and 432 ps (ss) the 4-deep ratio stayed at 0.82 to 0.91 at tt with 1 fF of
@@ -137,7 +138,7 @@ step is open, and it stands in signoff/pending until that step exists and passes
      - low
      - The planted fault precharge_arc_rise names liberty as the check that must fail.
      - The fault precharge_arc_rise (tests/faults/precharge_arc_rise.patch) in every ``signoff run``. In the CI
-       run of RUNREF it was caught by liberty item br_dand2_f1/tt/senses ("CLK-Y is rising_edge, and by the
+       run of 2026-12-20 on commit 13e875d it was caught by liberty item br_dand2_f1/tt/senses ("CLK-Y is rising_edge, and by the
        function Y falls as CLK falls").
    * - F1
      - The precharge arc of br_dand2_f1 is written with timing_type rising_edge in the tt Liberty, so an STA tool
@@ -204,7 +205,9 @@ changed for each. A row that waits for a later part stands in signoff/pending un
      - The count was redone with R3's groups (about 7,200 transients for both corners), the cost taken from a
        one-thread timing of windowed transients, and long windows kept to the hold bench. Every CI run prints
        char's transients and ngspice seconds for each corner.
-     - The CI run of RUNREF: COUNTREF
+     - The CI stage table. In the run of 2026-12-20 on commit 13e875d, ``char`` of br_hsinv_1 and br_dand2_f1 took
+       102 transients at each corner, 24.4 s (tt) and 27.1 s (ss) of ngspice, 204 of the 8,000 for both corners
+       (brdyn datasheet, section Characterisation).
    * - R7
      - A kit flop driving A of a domino AND2 passes hold by +0.763 ns in OpenSTA 3.1. No-change groups change nothing,
        zero-cycle checks either still pass, fail the legal precharge race or empty the pulse-width report.

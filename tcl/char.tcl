@@ -58,12 +58,16 @@ namespace eval brdyn {
 
 # CORNER NAMES
 
-proc brdyn::corner_tag {corner} {
+# Voltage and temperature as the kit names its Liberty files (1p20V_25C).
+proc brdyn::condition_tag {corner} {
     set numbers [corner $corner]
     set vdd [string map {. p} [format %.2f [dict get $numbers vdd]]]
     set temp [dict get $numbers temp]
-    set temp [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
-    return ${corner}_${vdd}V_${temp}C
+    return ${vdd}V_[expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]C
+}
+
+proc brdyn::corner_tag {corner} {
+    return ${corner}_[condition_tag $corner]
 }
 
 proc brdyn::library_file {corner} {
@@ -89,22 +93,14 @@ proc brdyn::kit_library {corner} {
     if {![dict exists $kit_process_names $process]} {
         fail "no kit Liberty for process $process"
     }
-    set vdd [string map {. p} [format %.2f [dict get $numbers vdd]]]
-    set temp [dict get $numbers temp]
-    set temp [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
-    set name sg13g2_stdcell_[dict get $kit_process_names $process]_${vdd}V_${temp}C.lib
+    set name sg13g2_stdcell_[dict get $kit_process_names $process]_[condition_tag $corner].lib
     return [pdk_file $kit_lib_folder/$name]
 }
 
 # Slews (ns) and loads (pF) of the kit's first delay table of a cell.
 proc brdyn::kit_index {corner cell} {
     set file [kit_library $corner]
-    set text [read_file $file]
-    set start [string first "cell ($cell)" $text]
-    if {$start < 0} {
-        fail "[file tail $file] has no cell $cell"
-    }
-    set body [string range $text $start [expr {$start + 20000}]]
+    set body [liberty_cell [read_file $file] $cell]
     if {![regexp {cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\("([^"]*)"\);\s*index_2\s*\("([^"]*)"\)} $body \
             -> slews loads]} {
         fail "no cell_rise index for $cell in [file tail $file]"
@@ -410,11 +406,11 @@ proc brdyn::state_control {info state name vdd} {
 
 # RUN
 
-proc brdyn::run_deck {folder cell corner deck} {
-    set file [file join $folder char.sp]
+# Runs NAME.sp in the folder, so that ngspice logs to NAME.log, and returns the measured blocks.
+proc brdyn::run_deck {folder name deck} {
+    set file [file join $folder $name.sp]
     write_file $file [join [concat $deck [list ".end"]] \n]\n
-    set log [ngspice $folder $file]
-    return [measure_blocks $log]
+    return [measure_blocks [ngspice $folder $file]]
 }
 
 proc brdyn::control {lines} {
@@ -437,17 +433,16 @@ proc brdyn::figure {blocks point name where} {
 proc brdyn::probe {folder cell info netlist vdd slew load} {
     set point [probe_point $info $vdd $slew $load]
     set deck [concat [char_deck $cell $info $netlist $vdd] [control [point_control $point]]]
-    set blocks [run_deck $folder $cell probe $deck]
-    set where [relative [file join $folder char.log]]
+    set blocks [run_deck $folder probe $deck]
+    set where [relative [file join $folder probe.log]]
     set settle [dict create cmax $load]
     foreach edge {rise fall} {
         dict set settle $edge [figure $blocks probe settle_$edge $where]
     }
-    file rename -force [file join $folder char.log] [file join $folder probe.log]
     return $settle
 }
 
-# Every point of a cell at one corner; returns the measured blocks and the points.
+# The points of every arc of a cell over the grid.
 proc brdyn::char_points {info vdd grid settle} {
     lassign $grid slews loads
     set points {}
@@ -795,7 +790,7 @@ proc brdyn::char_corner {cell corner} {
         lappend lines {*}[state_control $info $state leak/$index $vdd]
         incr index
     }
-    set blocks [run_deck $folder $cell $corner [concat [char_deck $cell $info $netlist $vdd] [control $lines]]]
+    set blocks [run_deck $folder char [concat [char_deck $cell $info $netlist $vdd] [control $lines]]]
     set where [relative [file join $folder char.log]]
     set results [char_results $info $vdd $grid $points $states $blocks $where]
 

@@ -23,7 +23,12 @@ proc brdyn::template_current {} {
     if {![file exists $gds] || ![file exists $last] || ![file exists $kit]} {
         return 0
     }
-    return [expr {[file mtime $gds] >= [file mtime [path klayout template.py]]}]
+    foreach script {template.py cell_report.py} {
+        if {[file mtime $gds] < [file mtime [path klayout $script]]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc brdyn::template {} {

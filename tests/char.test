@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $repository tcl ngspice.tcl]
 source [file join $repository tcl char.tcl]
+source [file join $repository tcl liberty.tcl]
 
 # A scratch copy whose extracted netlist of a cell is the given file.
 proc char_copy {name cell netlist} {
@@ -53,7 +54,7 @@ test char-failed-measure {a measure that ngspice reports as failed stops char an
     set copy [char_copy char_dead br_hsinv_1 [file join $repository tests cases char_dead_hsinv.spice]]
 } -body {
     brdyn_in $copy char br_hsinv_1 -corners tt
-} -match glob -result {1 {*measure settle_rise of point probe failed in build/char/br_hsinv_1/tt/char.log*}}
+} -match glob -result {1 {*measure settle_rise of point probe failed in build/char/br_hsinv_1/tt/probe.log*}}
 
 # MEASURES
 
@@ -100,7 +101,7 @@ test kit-index {the kit's and2_1 index at tt spans 18.6 ps to 2.5 ns and 1 fF to
 
 test kit-index-unknown {a cell the kit's Liberty lacks is refused} -body {
     brdyn::kit_index tt nokit_and2_1
-} -returnCodes error -match glob -result {sg13g2_stdcell_typ_1p20V_25C.lib has no cell nokit_and2_1}
+} -returnCodes error -match glob -result {*nokit_and2_1*}
 
 test grid-spread {five points from the least to the greatest value, evenly in log} -body {
     brdyn::spread 0.001 0.1 5

@@ -101,4 +101,23 @@ test template-odd-width {views refuses a boundary 5 nm off the site grid} -setup
     brdyn_in $copy views br_hsinv_1
 } -match glob -result {1 {*is 1.445 um wide, not a whole number of 0.48 um sites*}}
 
+# FRESHNESS
+
+test template-stale-report {the template is made again when the cell report script is newer than it} -setup {
+    set copy [scratch template_stale]
+    foreach name {brdyn_template.gds brdyn_tpl_32.mag kit_report.log} {
+        brdyn::write_file [file join $copy build template $name] ""
+        file mtime [file join $copy build template $name] 1000000000
+    }
+    set saved $brdyn::root
+    set brdyn::root $copy
+} -body {
+    file mtime [file join $copy klayout template.py] 1000000000
+    set before [brdyn::template_current]
+    file mtime [file join $copy klayout cell_report.py] 1000000000
+    list $before [brdyn::template_current]
+} -cleanup {
+    set brdyn::root $saved
+} -result {0 1}
+
 cleanupTests
