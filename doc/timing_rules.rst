@@ -1,10 +1,11 @@
 Timing model rules
 ==================
 
-The Liberty and Verilog models of the domino cells are written by ``char``, which is not built yet. The
-rules below bind it. They come from the plan's Characterisation section and from a second reading of
-the plan (design review note, second review), and each stands in signoff/pending until ``char`` meets
-it.
+The Liberty and Verilog models of the domino cells are written by ``char``. The rules below bind it.
+They come from the plan's Characterisation section and from the later findings of the design review.
+``char`` now writes the delay, slew, energy, capacitance and leakage groups and the Verilog. The
+constraint groups are not characterised yet, and each rule on them stands in signoff/pending until
+``char`` meets it.
 
 Liberty
 -------

@@ -87,6 +87,7 @@ proc brdyn::run_jobs {what jobs} {
 # folder a job; the Liberty and Verilog are assembled once all jobs are done.
 proc brdyn::command_all {} {
     set cells [library_cells]
+    file delete -force [path build char summary]
     template
     set start [clock milliseconds]
     set tclsh [info nameofexecutable]

@@ -135,4 +135,38 @@ test leakage-states {every input state of br_dand2_f1, data pins before CLK} -bo
     lmap state [brdyn::leakage_states [brdyn::char_cell br_dand2_f1]] {brdyn::state_name $state}
 } -result {!A&!B&!CLK !A&!B&CLK !A&B&!CLK !A&B&CLK A&!B&!CLK A&!B&CLK A&B&!CLK A&B&CLK}
 
+# COUNT
+
+# Count files of two cells at tt in a scratch copy, and the summary char_summary writes from them.
+proc summary_of {first second} {
+    global repository
+    set copy [file join $repository build test char_summary]
+    file delete -force $copy
+    set saved $brdyn::root
+    set brdyn::root $copy
+    try {
+        foreach cell {br_hsinv_1 br_dand2_f1} text [list $first $second] {
+            if {$text ne ""} {
+                brdyn::write_file [file join [brdyn::char_folder $cell tt] count] $text
+            }
+        }
+        brdyn::char_summary {br_hsinv_1 br_dand2_f1} tt
+        return [string trim [brdyn::read_file [file join $copy build char summary]]]
+    } finally {
+        set brdyn::root $saved
+    }
+}
+
+test summary-sums {the corner's transients and seconds are summed over the cells} -body {
+    summary_of "transients 26 seconds 2.0\n" "transients 76 seconds 21.3\n"
+} -result {tt 102 23.3}
+
+test summary-missing {a cell with no count fails the summary} -body {
+    summary_of "transients 26 seconds 2.0\n" ""
+} -returnCodes error -match glob -result {no count of char br_dand2_f1 tt in *}
+
+test summary-garbled {a count that does not read fails the summary} -body {
+    summary_of "transients 26 seconds 2.0\n" "transients many seconds 21.3\n"
+} -returnCodes error -match glob -result {no count of char br_dand2_f1 tt in *}
+
 cleanupTests

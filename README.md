@@ -38,7 +38,7 @@ tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed"
 |---|---|
 | `views CELL` | Magic writes build/gds/CELL.gds and build/lef/CELL.lef from cells/CELL/CELL.mag, then `signoff extract` writes build/extracted/CELL.spice |
 | `check CELL` | `signoff run --only drc,lvs` for that cell alone, on a one-cell copy of signoff/brdyn.toml under build/check/CELL, printing signoff as it is |
-| `char CELL [-corners tt,ss]` | one ngspice session per corner on build/extracted/CELL.spice; writes the cell's Liberty group under build/char/CELL/CORNER, then build/lib/brdyn_tt_1p20V_25C.lib, build/lib/brdyn_ss_1p08V_125C.lib and build/verilog/brdyn.v from every listed cell characterised so far (`-assemble 0` leaves that last step out) |
+| `char CELL [-corners tt,ss]` | one ngspice session per corner on build/extracted/CELL.spice; writes the cell's Liberty group under build/char/CELL/CORNER, then build/lib/brdyn_tt_1p20V_25C.lib, build/lib/brdyn_ss_1p08V_125C.lib and build/verilog/brdyn.v from every listed cell characterised so far, with build/char/report_CORNER.txt, the datasheet's figures beside the kit's (`-assemble 0` leaves that last step out) |
 | `all` | `views` of every cell listed in signoff/brdyn.toml, then `char` of every cell at every corner, in parallel, then the Liberty and Verilog once |
 | `publish` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/ for a commit |
 | `test` | the tcltest files under tests/ |
