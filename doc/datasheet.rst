@@ -409,7 +409,11 @@ have, and at most 20 ps.
 
 Pin capacitance is the charge that the input's source delivers on its rising and on its falling edge,
 over VDD, at 0.216 ns and 1 fF. Leakage is the DC power of every input state from all sources, the
-inputs' gate current included. Energy is the charge from VDD over each window times VDD, less the mean
+inputs' gate current included. The test ``leakage-second-simulation`` (tests/char.test) compares both
+states of br_hsinv_1 with the average power over a 10 ns stretch of a transient, within 10%. It stands
+in for signoff's leakage items, which do not hold to their factor at these levels. ``signoff run
+signoff/brdyn.toml --only arcs`` of 2026-12-20, on a copy of commit 6b44921 whose tt Liberty gave
+119.7 pW for br_dand2_f1 in state A&B&CLK, passed that item against 383.4 pW in ngspice. Energy is the charge from VDD over each window times VDD, less the mean
 leakage over the window and, where Y rises, less the load's C VDD^2.
 
 The Verilog models in verilog/brdyn.v carry specify delays from the tt Liberty at the third slew and the

@@ -169,4 +169,37 @@ test summary-garbled {a count that does not read fails the summary} -body {
     summary_of "transients 26 seconds 2.0\n" "transients many seconds 21.3\n"
 } -returnCodes error -match glob -result {no count of char br_dand2_f1 tt in *}
 
+# LEAKAGE BY A SECOND SIMULATION
+
+# Power from every source of br_hsinv_1 with A at the given level, as the average over the second half
+# of a 20 ns transient rather than from an operating point.
+proc transient_leakage {folder netlist level} {
+    set vdd [dict get [brdyn::spice_folder $folder tt] vdd]
+    set deck [file join $folder leak.sp]
+    brdyn::write_file $deck [join [list "leakage of br_hsinv_1 by transient" \
+        ".include corner.inc" ".include $netlist" \
+        "VDD vdd 0 {vdd}" "VA a 0 [expr {$level ? {{vdd}} : 0}]" "X1 a y vdd 0 br_hsinv_1" \
+        ".control" "set num_threads=1" "echo \"== point leak\"" "tran 10p 20n" \
+        "meas tran supply avg i(vdd) from=10n to=20n" "meas tran input avg i(va) from=10n to=20n" \
+        ".endc" ".end" ""] \n]
+    set block [dict get [brdyn::measure_blocks [brdyn::ngspice $folder $deck]] leak]
+    set watts [expr {-([brdyn::measured $block supply here] + $level * [brdyn::measured $block input here]) * $vdd}]
+    return [expr {$watts * 1e12}]
+}
+
+test leakage-second-simulation {char's leakage of br_hsinv_1 in each state is within 10% of a transient average} -setup {
+    set netlist [file join $repository cells br_hsinv_1 br_hsinv_1.spice]
+    set copy [char_copy char_leakage br_hsinv_1 $netlist]
+} -body {
+    lassign [brdyn_in $copy char br_hsinv_1 -corners tt -assemble 0] status output
+    set group [brdyn::read_file [file join $copy build char br_hsinv_1 tt br_hsinv_1.lib]]
+    set results {}
+    foreach state {A !A} level {1 0} {
+        regexp "value : (\\S+);\\s*when : \"$state\";" $group -> table
+        set second [transient_leakage [file join $copy build test leak$level] $netlist $level]
+        lappend results $state [expr {abs($table / $second - 1) < 0.1 ? "agrees" : "$table against $second pW"}]
+    }
+    list $status $results
+} -result {0 {A agrees !A agrees}}
+
 cleanupTests
