@@ -98,6 +98,11 @@ proc brdyn::fresh_folder {args} {
     return $folder
 }
 
+# A finite number as ngspice and Liberty print it; nan and inf are not.
+proc brdyn::is_number {value} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
+}
+
 # LIBRARY
 
 proc brdyn::library_cells {} {

@@ -97,21 +97,18 @@ proc brdyn::kit_library {corner} {
     return [pdk_file $kit_lib_folder/$name]
 }
 
-# Slews (ns) and loads (pF) of the kit's first delay table of a cell.
+# Slews (ns) and loads (pF) of the cell_rise table of the kit cell's first arc.
 proc brdyn::kit_index {corner cell} {
-    set file [kit_library $corner]
-    set body [liberty_cell [read_file $file] $cell]
-    if {![regexp {cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\("([^"]*)"\);\s*index_2\s*\("([^"]*)"\)} $body \
-            -> slews loads]} {
-        fail "no cell_rise index for $cell in [file tail $file]"
-    }
-    set index [list [split [string map {" " ""} $slews] ,] [split [string map {" " ""} $loads] ,]]
-    foreach value [concat {*}$index] {
-        if {![is_number $value] || $value <= 0} {
-            fail "unreadable index '$value' for $cell in [file tail $file]"
+    set text [read_file [kit_library $corner]]
+    foreach arc [liberty_arcs $text $cell] {
+        if {"cell_rise" ni [dict get $arc tables]} {
+            continue
         }
+        set table [liberty_table $text $cell [dict get $arc pin] [dict get $arc related] \
+            [dict get $arc timing_type] cell_rise]
+        return [list [dict get $table index_1] [dict get $table index_2]]
     }
-    return $index
+    fail "the kit's $cell has no cell_rise table at $corner"
 }
 
 proc brdyn::spread {least most count} {
@@ -130,6 +127,9 @@ proc brdyn::char_grid {corner} {
     lassign [kit_index $corner $kit_grid_cell] slews loads
     set slews [lsort -real $slews]
     set loads [lsort -real $loads]
+    if {[lindex $slews 0] <= 0 || [lindex $loads 0] <= 0} {
+        fail "the kit's $kit_grid_cell index at $corner starts at zero or below"
+    }
     return [list [spread [lindex $slews 0] [lindex $slews end] $grid_size] \
         [spread [lindex $loads 0] [lindex $loads end] $grid_size]]
 }

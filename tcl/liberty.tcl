@@ -1,6 +1,5 @@
 namespace eval brdyn {
     variable liberty_delay_tables {cell_rise cell_fall}
-    variable liberty_number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
     # space, line continuations, C comments and stray semicolons between statements
     variable liberty_blank {\A(?:\s|\\\n|;|/\*[^*]*\*+(?:[^/*][^*]*\*+)*/)*}
@@ -259,7 +258,6 @@ proc brdyn::liberty_arcs {text cell} {
 # Rows of numbers from the quoted strings of a complex attribute; anything but numbers, commas, space and
 # line continuations is an error naming what.
 proc brdyn::liberty_rows {arguments what} {
-    variable liberty_number
     set outside [regsub -all {"[^"]*"} $arguments {}]
     if {[regexp {[^\s,\\]} $outside]} {
         fail "$what is garbled: ([string trim $arguments])"
@@ -269,7 +267,7 @@ proc brdyn::liberty_rows {arguments what} {
         set numbers {}
         foreach field [split $row ,] {
             set field [string trim $field]
-            if {![regexp $liberty_number $field]} {
+            if {![is_number $field]} {
                 fail "$what holds '$field', which is not a number"
             }
             lappend numbers $field

@@ -120,11 +120,6 @@ proc brdyn::measure_blocks {text} {
     return $blocks
 }
 
-# A finite number as ngspice prints it; nan and inf are not.
-proc brdyn::is_number {value} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
-}
-
 # One measured number; a missing or unreadable one is an error, a failed one is returned as "failed".
 proc brdyn::measured {block name where} {
     if {![dict exists $block $name]} {

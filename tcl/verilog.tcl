@@ -140,7 +140,6 @@ proc brdyn::specify_blocks {text} {
 # figure at the stated point and each delay arc of the Liberty has a path.
 proc brdyn::check_specify {verilog_file liberty_file} {
     variable specify_paths
-    variable liberty_number
     foreach file [list $verilog_file $liberty_file] {
         if {![file readable $file]} {
             fail "no file [relative $file]"
@@ -198,7 +197,7 @@ proc brdyn::check_specify {verilog_file liberty_file} {
             foreach delay $delays want $expected table [lindex $arc 3] {
                 lassign $want slew load value
                 set point [list $slew $load]
-                if {![regexp $liberty_number $delay]} {
+                if {![is_number $delay]} {
                     lappend problems "module $module path $path delay '$delay' is not a number"
                 } elseif {$delay != $value} {
                     lappend problems "module $module path $path gives $delay for $table, which is $value at\
