@@ -49,8 +49,14 @@ step is open, and it stands in signoff/pending until that step exists and passes
        not simulated. A table that is off by 2x, edge-swapped or missing would pass CI.
      - medium
      - ``char`` finds each constraint by bisection, and our own test re-simulates one point of each kind at the stated
-       value and 30% short of it, with failing cases for 2x, a swapped edge and a missing group.
-     - open: ``char`` and its constraint re-simulation test
+       value and short of it (R8 gives how far), with failing cases for 2x, a swapped edge and a missing group.
+     - ``recheck-built-tt`` and ``recheck-built-ss`` (tests/constraints.test) simulate every constraint table of the
+       built Liberty at its point of largest magnitude. ``planted-double``, ``planted-swapped`` and
+       ``planted-missing`` fail on the planted copies tests/cases/lib_constraints_double.lib, _swapped.lib and
+       _missing.lib, while ``planted-good`` passes on the copy they start from. ``sweep-setup-falling``
+       (tests/sweep.test) finds A's setup_falling at the fastest slews by a 2 ps sweep on a deck of its own and
+       compares it with the Liberty, and ``sweep-catches-double`` and ``sweep-catches-half`` show that the
+       comparison catches a factor of 2.
    * - O5
      - With the legal set ``CLK | !(A & B)`` the state CLK = A = B = 1 has no legal move, so signoff reaches neither
        the evaluate nor the precharge arc of br_dand2_u1.
@@ -169,28 +175,35 @@ changed for each. A row that waits for a later part stands in signoff/pending un
        CLK rises.
      - high
      - A data fall launched on CLK's rising edge is checked against that edge (R7 gives the form).
-     - open: plan:review2:1
+     - As R7. An input port launched on CLK's rise is no register and escapes the line (``sta-port-tt`` and
+       ``sta-port-ss``, known misses, plan:sdc:ports).
    * - R2
      - A constraint judged on Y's final value accepts a point where Y pulses high during evaluate and falls back. That
        pulse fires the next domino stage, which cannot recover before precharge.
      - high
      - A bisection point that should give Y = 0 fails if Y exceeds 10% of VDD at any time during evaluate. The
        re-simulation test uses the same criterion.
-     - open: plan:review2:2
+     - ``glitch-tt`` and ``glitch-ss`` (tests/constraints.test): A falls just inside setup_rising at the fastest
+       slews and Y stays under 10% of VDD, and moved later by the larger of 30% and two bisection steps it shows a
+       pulse past 10%. ``verdict-peak-edge`` and ``verdict-peak-past`` hold the 10% line.
    * - R3
      - Nothing checks that a gate finishes precharge while CLK is low or evaluate while CLK is high. A short low phase
        or a data rise just before CLK falls passes timing.
      - high
      - min_pulse_width_high and min_pulse_width_low on CLK, and setup_falling with rise_constraint tables on every
        data pin.
-     - open: plan:review2:3
+     - ``char`` writes both (doc/timing_rules.rst gives the benches), and ``recheck-built-tt`` and
+       ``recheck-built-ss`` re-simulate them. ``sta-pulse-high-*`` and ``sta-pulse-low-*`` (tests/sta.test) show
+       OpenSTA reporting a phase set to half the least width.
    * - R4
      - Measured from CLK falling, hold_falling carries the bench's clock width. With CLK high for 2 ns it comes out
        near -1.95 ns, and at a 0.5 ns high phase it then accepts a pulse on A too short to discharge X.
      - medium
      - hold_falling is characterised with the input rising at the latest time that still evaluates before CLK falls,
        and no value below zero is written.
-     - open: plan:review2:4
+     - The hold bench rises at the setup_falling that ``char`` found at the same point, and ``char`` writes the raw
+       value to its log before the clamp. ``recheck-built-tt`` and ``recheck-built-ss`` pass at the stated value
+       and fail at the raw value less one step, and ``short-hold`` holds that rule.
    * - R5
      - The footless cell's Verilog precharges on CLK falling, but br_dand2_u1 holds Y high until its inputs fall (L3),
        so a gate-level run hides too short a precharge.
@@ -213,11 +226,15 @@ changed for each. A row that waits for a later part stands in signoff/pending un
        zero-cycle checks either still pass, fail the legal precharge race or empty the pulse-width report.
      - high
      - The library ships ``set_multicycle_path -1 -hold -rise_from [all_registers -rise_clock CLK -edge_triggered]
-       -fall_to`` the domino data pins.
-     - open: plan:review2:1 (the OpenSTA test with the constraint groups)
+       -fall_to`` the domino data pins, in sdc/brdyn.sdc.
+     - tests/sta.test with the built tt and ss Liberty and the kit's: ``sta-flop-*`` reports the flip-flop case and
+       ``sta-flop-bare-*`` shows it passing without the file, ``sta-latch-low-*`` passes the latch transparent while
+       CLK is low, ``sta-latch-high-*`` reports the one transparent while CLK is high, ``sta-race-*`` meets the
+       precharge race, and ``sta-pulse-*`` still reports short phases.
    * - R8
      - "30% short" tests nothing for hold_falling, which R4 clamps to zero, nor for a setup of a few bisection steps.
      - medium
      - Short by the larger of 30% and two bisection steps, at the grid point of largest magnitude, and hold_falling
        on its raw value before the clamp.
-     - open: plan:test:constraints
+     - ``short-share``, ``short-steps``, ``short-negative`` and ``short-hold`` hold the rule, and
+       ``recheck-built-tt`` and ``recheck-built-ss`` apply it.

@@ -3,9 +3,6 @@ Timing model rules
 
 The Liberty and Verilog models of the domino cells are written by ``char``. The rules below bind it.
 They come from the plan's Characterisation section and from the later findings of the design review.
-``char`` now writes the delay, slew, energy, capacitance and leakage groups and the Verilog. The
-constraint groups are not characterised yet, and each rule on them stands in signoff/pending until
-``char`` meets it.
 
 Liberty
 -------
@@ -13,19 +10,82 @@ Liberty
 - CLK carries ``clock : true``. Evaluate is a CLK rising arc to Y (cell_rise, rise_transition) and
   precharge a CLK falling arc (cell_fall, fall_transition).
 - Each data pin has a positive_unate rising arc to Y, taken with the input rising during evaluate.
-- Each data pin has setup_rising and hold_falling fall constraints to CLK, 2 x 2 tables found by at most
-  6 bisection steps.
+- Each data pin has setup_rising and hold_falling fall constraints and a setup_falling rise constraint to
+  CLK, so that a data fall lands before CLK rises and after CLK falls, and a data rise lands early enough
+  for Y to rise fully before CLK falls.
+- CLK has a min_pulse_width group. Its rise_constraint bounds the high phase (X discharges fully) and its
+  fall_constraint the low phase (X recharges), so that evaluate and precharge each finish within their
+  own phase.
+- Data constraint tables are 2 x 2 (data slew by CLK slew) and width tables have 2 points (CLK slew), at
+  the grid's fastest and slowest slew. Each point is found by 6 bisection steps once both ends of its
+  bracket have given their verdict, and the passing end is written.
 - A bisection point that should give Y = 0 fails if Y rises above 10% of VDD at any time during
   evaluate, not only when Y is wrong at its end, since such a pulse fires the next domino stage.
 - hold_falling is taken with the input rising at the latest time that still evaluates before CLK falls,
-  and no value below zero is written.
-- A data fall launched on CLK's rising edge is checked against that same edge, by a no-change or
-  zero-cycle check or a shipped SDC exception. A test shows OpenSTA reporting the violation from a kit
-  flip-flop to br_dbuf_f1.
-- CLK has a characterised min_pulse_width_low, and every data pin a setup_falling rise constraint, so
-  that precharge and evaluate each finish within their own phase.
+  and no value below zero is written. ``char`` keeps the raw value in build/char/CELL/CORNER/constraints.log.
+- A data fall launched on CLK's rising edge is checked against that same edge by the library's SDC file.
 - A footless cell has data-fall arcs while CLK is low and a CLK falling arc taken with its inputs
   already low, and no constraint on inputs that are high while CLK is low.
+
+Constraint benches
+------------------
+
+Every constraint bench loads Y with the grid's smallest load (1 fF), so the figure is the cell's own and
+the load's share stays in the delay arcs, where the STA tool adds it. The data inputs that are not under
+test are held high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - bench
+     - the cell passes when
+   * - setup_rising
+     - CLK low and the pin high, then the pin falls and CLK rises
+     - Y stays at or under 10% of VDD until 1 ns after the later edge
+   * - setup_falling
+     - CLK high, the pin rises, CLK falls
+     - Y reaches 90% of VDD before CLK's fall crosses 50%
+   * - hold_falling
+     - as setup_falling with the pin rising at the setup_falling found, and the pin falling again
+     - as setup_falling
+   * - min_pulse_width, high
+     - every data input high, CLK high for the width
+     - as setup_falling
+   * - min_pulse_width, low
+     - an evaluate with every input high, the input next to the foot falls, then CLK is low for the width
+     - Y stays at or under 10% of VDD from CLK's rise until 1 ns later
+
+A pulse narrower than its edges is cut where its rising and falling ramps meet, so a short width is a
+runt, as it would be on a wire.
+
+The tests ``recheck-built-tt`` and ``recheck-built-ss`` (tests/constraints.test) simulate every table
+again at its point of largest magnitude. The cell must pass at the stated value and fail short of it by
+the larger of 30% of its magnitude and two bisection steps. hold_falling must pass at its stated value
+and fail at its raw value less one step. Planted copies under tests/cases/ must each fail: a table twice
+too large, setup_rising and setup_falling swapped, a group missing. Note that a table off by 2x is caught
+only where two bisection steps are less than the value. At the slowest slews the last step is about
+70 ps, so there a 2x error shows only in figures above about 0.15 ns.
+
+SDC
+---
+
+sdc/brdyn.sdc is read after the clock is created. A data fall launched on CLK's rising edge lands in
+evaluate, yet it passes setup_rising, which is checked against the next rise, and hold_falling, which is
+checked against the previous fall. The file therefore sets
+
+``set_multicycle_path -1 -hold -rise_from [all_registers -rise_clock CLK -edge_triggered] -fall_to``
+the domino data pins,
+
+with the latches that open on CLK's rise added to the -rise_from list, so that OpenSTA checks such a fall
+against the falling edge of the same cycle and reports it as a hold violation. We use an exception
+because OpenSTA 3.1 reads no-change groups without checking them, and the zero-cycle forms either empty
+its pulse-width report or fail the legal precharge race. Set ``brdyn_clock`` before reading the file when
+the domino clock is not named CLK.
+
+An input port whose delay is set from CLK's rise and which drives a domino data pin directly is no
+register, so the line does not reach it. The test ``sta-port-tt`` (tests/sta.test) shows the miss, and
+it stands in tests/known_misses and signoff/pending.
 
 Verilog
 -------

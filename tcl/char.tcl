@@ -1,10 +1,10 @@
 namespace eval brdyn {
     # CELLS
     # kind static: one input, inverting. kind footed: a clocked domino gate whose data arcs are taken
-    # with the other data inputs at their side level.
+    # with the other data inputs at their side level; bottom is the data input next to the foot.
     variable char_cells {
         br_hsinv_1  {kind static function "!A" inputs {A} output Y}
-        br_dand2_f1 {kind footed function "CLK&A&B" clock CLK data {A B} side 1 output Y}
+        br_dand2_f1 {kind footed function "CLK&A&B" clock CLK data {A B} side 1 bottom B output Y}
     }
 
     # GRID
@@ -109,6 +109,11 @@ proc brdyn::kit_index {corner cell} {
         return [list [dict get $table index_1] [dict get $table index_2]]
     }
     fail "the kit's $cell has no cell_rise table at $corner"
+}
+
+# Constraint tables take the grid's fastest and slowest slew.
+proc brdyn::constraint_slews {grid} {
+    return [list [lindex $grid 0 0] [lindex $grid 0 end]]
 }
 
 proc brdyn::spread {least most count} {
@@ -591,7 +596,7 @@ proc brdyn::table_lines {indent name template grid rows} {
     return $lines
 }
 
-proc brdyn::pin_lines {pin capacitance clock} {
+proc brdyn::pin_lines {pin capacitance clock {timing {}}} {
     set rise [dict get $capacitance $pin rise]
     set fall [dict get $capacitance $pin fall]
     set lines [list "    pin ($pin) \{" "      direction : input;"]
@@ -599,7 +604,39 @@ proc brdyn::pin_lines {pin capacitance clock} {
         lappend lines "      clock : true;"
     }
     lappend lines [format "      capacitance : %.5g;" [expr {($rise + $fall) / 2.0}]] \
-        [format "      rise_capacitance : %.5g;" $rise] [format "      fall_capacitance : %.5g;" $fall] "    \}"
+        [format "      rise_capacitance : %.5g;" $rise] [format "      fall_capacitance : %.5g;" $fall] \
+        {*}$timing "    \}"
+    return $lines
+}
+
+# Constraint tables: data slew by CLK slew, or CLK slew alone for the widths.
+proc brdyn::constraint_table_lines {name slews rows} {
+    set lines [list "        $name ([expr {[llength $rows] == 1 ? "width_2" : "constraint_2x2"}]) \{" \
+        "          index_1 (\"[number_list $slews]\");"]
+    if {[llength $rows] > 1} {
+        lappend lines "          index_2 (\"[number_list $slews]\");"
+    }
+    set values [lmap row $rows {string cat \" [number_list $row] \"}]
+    lappend lines "          values ([join $values {, }]);" "        \}"
+    return $lines
+}
+
+# The constraint groups of a data pin, or the width group of CLK.
+proc brdyn::constraint_lines {info constraints pin} {
+    set slews [dict get $info constraint_slews]
+    set clock [dict get $info clock]
+    set lines {}
+    if {$pin eq $clock} {
+        lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : min_pulse_width;"
+        foreach {kind table} {width_high rise_constraint width_low fall_constraint} {
+            lappend lines {*}[constraint_table_lines $table $slews [constraint_rows $constraints $kind $clock]]
+        }
+        return [lappend lines "      \}"]
+    }
+    foreach {kind table} {setup_rising fall_constraint hold_falling fall_constraint setup_falling rise_constraint} {
+        lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : $kind;" \
+            {*}[constraint_table_lines $table $slews [constraint_rows $constraints $kind $pin]] "      \}"
+    }
     return $lines
 }
 
@@ -647,10 +684,11 @@ proc brdyn::cell_group {cell info grid results} {
         set power [power_lines $pin $arc $grid {rise_power fall_power}]
     } else {
         set clock [dict get $info clock]
+        set constraints [dict get $results constraints]
         foreach pin [dict get $info data] {
-            lappend lines {*}[pin_lines $pin $capacitance 0]
+            lappend lines {*}[pin_lines $pin $capacitance 0 [constraint_lines $info $constraints $pin]]
         }
-        lappend lines {*}[pin_lines $clock $capacitance 1]
+        lappend lines {*}[pin_lines $clock $capacitance 1 [constraint_lines $info $constraints $clock]]
         set arc [dict get $tables clock]
         set timing [concat \
             [timing_lines $clock {timing_type rising_edge} $arc $grid {cell_rise rise_transition}] \
@@ -710,6 +748,11 @@ proc brdyn::library_header {corner grid} {
             "    index_1 (\"[number_list $slews]\");" \
             "    index_2 (\"[number_list $loads]\");" "  \}"
     }
+    set ends [number_list [constraint_slews $grid]]
+    lappend lines "  lu_table_template (constraint_2x2) \{" "    variable_1 : constrained_pin_transition;" \
+        "    variable_2 : related_pin_transition;" "    index_1 (\"$ends\");" "    index_2 (\"$ends\");" "  \}" \
+        "  lu_table_template (width_2) \{" "    variable_1 : constrained_pin_transition;" \
+        "    index_1 (\"$ends\");" "  \}"
     return [join $lines \n]\n
 }
 
@@ -747,6 +790,17 @@ proc brdyn::char_report {cell corner grid results} {
         lappend lines [format "capacitance %-16s %9.2f fF rising, %.2f fF falling" $pin \
             [expr {[dict get $edges rise] * 1000}] [expr {[dict get $edges fall] * 1000}]]
     }
+    set constraints [dict get $results constraints]
+    if {[dict size $constraints] > 0} {
+        lassign [constraint_slews $grid] fast slow
+        lappend lines "constraint, ps, at data by CLK slew $fast/$fast $fast/$slow $slow/$fast $slow/$slow ns (widths: CLK slew $fast $slow ns)"
+        dict for {kind pins} $constraints {
+            dict for {pin rows} $pins {
+                set values [lmap value [concat {*}[constraint_rows $constraints $kind $pin]] {format %7.1f [expr {$value * 1000}]}]
+                lappend lines [format "constraint %-17s %s" "$kind $pin" [join $values " "]]
+            }
+        }
+    }
     set leakages [dict get $results leakage]
     set states [lsort -real -stride 2 -index 1 $leakages]
     lappend lines [format "leakage %-20s %9.1f pW mean, %.1f (%s) to %.1f (%s)" "" \
@@ -779,6 +833,14 @@ proc brdyn::char_corner {cell corner} {
     set start [clock milliseconds]
 
     set settle [probe $folder $cell $info $netlist $vdd [lindex $slews 0] [expr {[lindex $loads end] * 1e-12}]]
+    set constraints {}
+    set searched 0
+    if {[dict get $info kind] eq "footed"} {
+        variable constraint_load_index
+        dict set info constraint_slews [constraint_slews $grid]
+        dict set info constraint_load [expr {[lindex $loads $constraint_load_index] * 1e-12}]
+        lassign [char_constraints $folder $cell $info $netlist $vdd] constraints searched
+    }
     set points [char_points $info $vdd $grid $settle]
     set states [leakage_states $info]
     set lines {}
@@ -793,11 +855,12 @@ proc brdyn::char_corner {cell corner} {
     set blocks [run_deck $folder char [concat [char_deck $cell $info $netlist $vdd] [control $lines]]]
     set where [relative [file join $folder char.log]]
     set results [char_results $info $vdd $grid $points $states $blocks $where]
+    dict set results constraints $constraints
 
     write_file [file join $folder $cell.lib] [cell_group $cell $info $grid $results]
     write_file [file join $folder report.txt] [char_report $cell $corner $grid $results]
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
-    set transients [expr {[llength $points] + 1}]
+    set transients [expr {[llength $points] + 1 + $searched}]
     write_file [file join $folder count] "transients $transients seconds $seconds\n"
     say "char $cell $corner: $transients transients in $seconds s"
 }

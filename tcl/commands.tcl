@@ -201,15 +201,19 @@ proc brdyn::command_publish {} {
 # TEST
 
 # Each test file runs in its own tclsh; a file that crashes or prints no totals counts as a failure.
+# A failing test named in tests/known_misses is counted apart and does not fail the run; a test named
+# there that did not fail does.
 proc brdyn::command_test {} {
     set files [lsort [glob -nocomplain -directory [path tests] *.test]]
     if {[llength $files] == 0} {
         fail "no test files under tests/"
     }
+    set misses [known_misses]
     set passed 0
     set failed 0
     set skipped 0
     set broken {}
+    set failing {}
     foreach file $files {
         set name [file tail $file]
         set log [path build test [file rootname $name].log]
@@ -225,11 +229,45 @@ proc brdyn::command_test {} {
         incr passed $pass
         incr failed $miss
         incr skipped $skip
+        foreach {line test} [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {
+            lappend failing $test
+        }
     }
     foreach name $broken {
         puts "test file $name printed no totals"
         incr failed
     }
-    puts "$passed passed, $failed failed, $skipped skipped"
+    set known 0
+    dict for {test reason} $misses {
+        if {$test in $failing} {
+            puts "known miss $test: $reason"
+            incr known
+            incr failed -1
+        } else {
+            puts "known miss $test did not fail; take it off tests/known_misses"
+            incr failed
+        }
+    }
+    puts "$passed passed, $failed failed, $skipped skipped, $known known misses"
     return [expr {$failed > 0}]
+}
+
+# tests/known_misses: a test name and the reason it fails, one a line; # starts a comment.
+proc brdyn::known_misses {} {
+    set file [path tests known_misses]
+    set misses [dict create]
+    if {![file exists $file]} {
+        return $misses
+    }
+    foreach line [split [read_file $file] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> test reason]} {
+            fail "tests/known_misses: '$line' has no reason"
+        }
+        dict set misses $test $reason
+    }
+    return $misses
 }

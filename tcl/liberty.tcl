@@ -281,6 +281,7 @@ proc brdyn::liberty_rows {arguments what} {
 }
 
 # One table of an arc as a dict of index_1, index_2 and values, the rows of values following index_1.
+# A table without index_2 is one-dimensional: its index_2 is empty and each row holds one value.
 proc brdyn::liberty_table {text cell pin related timing_type table} {
     set timing [liberty_timing $text $cell $pin $related $timing_type]
     set what "[liberty_arc_name $cell $pin $related $timing_type] $table"
@@ -299,13 +300,16 @@ proc brdyn::liberty_table {text cell pin related timing_type table} {
             dict set parts $name $arguments
         }
     }
-    foreach name {index_1 index_2 values} {
+    foreach name {index_1 values} {
         if {![dict exists $parts $name]} {
             fail "Liberty $what has no $name"
         }
     }
-    set result [dict create]
+    set result [dict create index_2 {}]
     foreach name {index_1 index_2} {
+        if {![dict exists $parts $name]} {
+            continue
+        }
         set rows [liberty_rows [dict get $parts $name] "Liberty $what $name"]
         if {[llength $rows] != 1} {
             fail "Liberty $what $name is not one quoted list"
@@ -313,6 +317,13 @@ proc brdyn::liberty_table {text cell pin related timing_type table} {
         dict set result $name [lindex $rows 0]
     }
     set values [liberty_rows [dict get $parts values] "Liberty $what values"]
+    if {![dict exists $parts index_2]} {
+        if {[llength $values] != 1 || [llength [lindex $values 0]] != [llength [dict get $result index_1]]} {
+            fail "Liberty $what has no index_2 and its values are not one list as long as index_1"
+        }
+        dict set result values [lmap value [lindex $values 0] {list $value}]
+        return $result
+    }
 
     set slews [llength [dict get $result index_1]]
     set loads [llength [dict get $result index_2]]

@@ -131,7 +131,7 @@ test publish-not-in-ci {CI never runs publish, so the rebuilt check compares com
 
 test runner-broken-file {a test file that stops before its totals counts as a failure} -setup {
     set copy [scratch runner]
-    file delete {*}[glob [file join $copy tests *.test]]
+    file delete {*}[glob [file join $copy tests *.test]] [file join $copy tests known_misses]
     brdyn::write_file [file join $copy tests broken.test] "error {deliberate stop}\n"
 } -body {
     brdyn_in $copy test
@@ -139,7 +139,7 @@ test runner-broken-file {a test file that stops before its totals counts as a fa
 
 test runner-totals {the runner adds up passes and failures over files} -setup {
     set copy [scratch runner_totals]
-    file delete {*}[glob [file join $copy tests *.test]]
+    file delete {*}[glob [file join $copy tests *.test]] [file join $copy tests known_misses]
     brdyn::write_file [file join $copy tests a.test] [join {
         {package require tcltest}
         {namespace import ::tcltest::*}
@@ -154,6 +154,37 @@ test runner-totals {the runner adds up passes and failures over files} -setup {
 } -body {
     lassign [brdyn_in $copy test] status output
     list $status [regexp -inline -line {^\d+ passed, \d+ failed.*$} $output]
-} -result {1 {{2 passed, 1 failed, 0 skipped}}}
+} -result {1 {{2 passed, 1 failed, 0 skipped, 0 known misses}}}
+
+# One test file with a passing test a-1 and a failing test a-2, and the known misses given.
+proc runner_copy {name misses} {
+    set copy [scratch $name]
+    file delete {*}[glob [file join $copy tests *.test]] [file join $copy tests known_misses]
+    brdyn::write_file [file join $copy tests a.test] [join {
+        {package require tcltest}
+        {namespace import ::tcltest::*}
+        {test a-1 {} -body {expr 1} -result 1}
+        {test a-2 {} -body {expr 1} -result 2}
+        {cleanupTests} {}} \n]
+    brdyn::write_file [file join $copy tests known_misses] $misses
+    return $copy
+}
+
+proc runner_end {copy} {
+    lassign [brdyn_in $copy test] status output
+    return [list $status [regexp -all -inline -line {^(?:known miss .*|\d+ passed, .*)$} $output]]
+}
+
+test runner-known-miss {a failing test listed as a known miss is counted apart and passes the run} -body {
+    runner_end [runner_copy runner_known "# open\na-2   the fix is not built\n"]
+} -result {0 {{known miss a-2: the fix is not built} {1 passed, 0 failed, 0 skipped, 1 known misses}}}
+
+test runner-known-miss-passes {a listed test that passes fails the run, so the list cannot go stale} -body {
+    runner_end [runner_copy runner_stale "a-2 open\na-1 fixed long ago\n"]
+} -match glob -result {1 {*known miss a-1 did not fail; take it off tests/known_misses*1 passed, 1 failed, 0 skipped, 1 known misses*}}
+
+test runner-known-miss-no-reason {a listed test without a reason is refused} -body {
+    brdyn_in [runner_copy runner_reasonless "a-2\n"] test
+} -match glob -result {1 {*tests/known_misses: 'a-2' has no reason*}}
 
 cleanupTests

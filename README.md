@@ -14,13 +14,13 @@ draw pSD, so the strips come from a template subcell of our own that KLayout wri
 | cell | function | state |
 |---|---|---|
 | br_hsinv_1 | Y = !A, high-skew inverter | drawn and characterised; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
-| br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and characterised without constraint groups; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
+| br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and characterised with its constraint groups; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
 
 The rest of the plan's cells, benches and faults are listed in signoff/pending.
 
 ## Tools
 
-The flow needs Magic 8.3, Netgen, KLayout, ngspice, tclsh 8.6 with tcltest, the IHP SG13G2 kit under
+The flow needs Magic 8.3, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA, tclsh 8.6 with tcltest, the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command on the machine. `signoff run signoff/brdyn.toml` judges
 everything the project builds. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means every failure is listed in signoff/pending.
@@ -31,19 +31,22 @@ On a fresh machine, from the repository root:
 
 ```
 tclsh brdyn.tcl all     # views and char of every cell
-tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed"
+tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed, N skipped, N known misses"
 ```
 
 | command | does |
 |---|---|
 | `views CELL` | Magic writes build/gds/CELL.gds and build/lef/CELL.lef from cells/CELL/CELL.mag, then `signoff extract` writes build/extracted/CELL.spice |
 | `check CELL` | `signoff run --only drc,lvs` for that cell alone, on a one-cell copy of signoff/brdyn.toml under build/check/CELL, printing signoff as it is |
-| `char CELL [-corners tt,ss]` | one ngspice session per corner on build/extracted/CELL.spice; writes the cell's Liberty group under build/char/CELL/CORNER, then build/lib/brdyn_tt_1p20V_25C.lib, build/lib/brdyn_ss_1p08V_125C.lib and build/verilog/brdyn.v from every listed cell characterised so far, with build/char/report_CORNER.txt, the datasheet's figures beside the kit's (`-assemble 0` leaves that last step out) |
+| `char CELL [-corners tt,ss]` | ngspice on build/extracted/CELL.spice at each corner: the delay, energy, capacitance and leakage points in one session, and a domino cell's constraint tables by bisection, one session a round, with the rounds in build/char/CELL/CORNER/constraints.log; writes the cell's Liberty group under build/char/CELL/CORNER, then build/lib/brdyn_tt_1p20V_25C.lib, build/lib/brdyn_ss_1p08V_125C.lib and build/verilog/brdyn.v from every listed cell characterised so far, with build/char/report_CORNER.txt, the datasheet's figures beside the kit's (`-assemble 0` leaves that last step out) |
 | `all` | `views` of every cell listed in signoff/brdyn.toml, then `char` of every cell at every corner, in parallel, then the Liberty and Verilog once |
 | `publish` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/ for a commit |
-| `test` | the tcltest files under tests/ |
+| `test` | the tcltest files under tests/; a failing test named in tests/known_misses is counted apart, with its reason |
 
 `share`, `hold`, `rate`, `effort` and `block` are not built yet and are refused as unknown.
+
+A design timed with OpenSTA reads sdc/brdyn.sdc after its clock is created, so that a data fall launched
+on CLK's rise is reported (doc/timing_rules.rst, section SDC).
 
 The sizing sweep of br_dand2_f1 runs apart from brdyn.tcl, from the repository root:
 
@@ -68,6 +71,7 @@ check compares the committed LEF, Liberty and Verilog with fresh ones.
 | tcl/ | the Tcl behind brdyn.tcl |
 | lef/ | LEF abstracts, committed by `publish` |
 | lib/, verilog/ | Liberty of each corner and the Verilog models with specify delays, written by `char` and committed by `publish` |
+| sdc/ | brdyn.sdc, the exception that OpenSTA needs for a data fall launched on CLK's rise (doc/timing_rules.rst) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files, with cases/ written here and fixtures/ from elsewhere |
 | doc/ | datasheet, row template, design review and timing model rules |
