@@ -41,7 +41,7 @@ Cells
    * - br_dand2_f1
      - Y = CLK & A & B, footed domino
      - 5.76 um, 12 sites
-     - sized by the chain4 sweep, drawn and characterised without constraint groups, drc, abutment, lvs, pex,
+     - sized by the chain4 sweep, drawn and characterised with its constraint groups, drc, abutment, lvs, pex,
        lef, original, logic, liberty and arcs pass
 
 Every other cell of the plan is listed as open in signoff/pending until it is drawn.
@@ -327,7 +327,7 @@ set beside the kit AND2's rising A to X, and the precharge arc beside its fallin
 
 The evaluate edge is 37% faster than the kit's AND2, and the precharge about twice as slow, because the
 output nMOS is 0.15 um. The precharge only has to finish within the low phase, which the phase-width
-constraints will bound.
+constraints bound.
 
 .. list-table::
    :header-rows: 1
@@ -365,9 +365,48 @@ constraints will bound.
 
 A rising input takes more charge than a falling one. It rises in evaluate with its device's source near
 VSS, while it falls in precharge with the source near VDD less a threshold, so that less channel charge
-is left to remove. The constraint groups (setup_rising,
-hold_falling, setup_falling and the CLK pulse widths) are not characterised yet and are listed in
-signoff/pending.
+is left to remove.
+
+The constraints at a data and CLK slew of 18.6 ps, the first point of each table, with Y loaded by 1 fF,
+from build/char/report_tt.txt and report_ss.txt of the CI run of 2026-12-20 on commit 2a2d0b3. A setup is the time by which the data
+edge's 50% point must precede CLK's, and a hold the time by which it must follow. The raw hold_falling
+from build/char/br_dand2_f1/CORNER/constraints.log is given beside the written zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - tt
+     - ss
+   * - setup_rising, A falling before CLK rises
+     - -32.7 ps
+     - -46.1 ps
+   * - setup_rising, B
+     - -25.9 ps
+     - -39.4 ps
+   * - hold_falling, A falling after CLK falls
+     - 0 (raw -14.0 ps)
+     - 0 (raw -25.4 ps)
+   * - hold_falling, B
+     - 0 (raw -19.4 ps)
+     - 0 (raw -23.2 ps)
+   * - setup_falling, A rising before CLK falls
+     - 52.5 ps
+     - 79.8 ps
+   * - setup_falling, B
+     - 61.6 ps
+     - 88.8 ps
+   * - min_pulse_width, CLK high
+     - 64.4 ps
+     - 96.7 ps
+   * - min_pulse_width, CLK low
+     - 126.9 ps
+     - 206.3 ps
+
+setup_rising is negative because the foot needs part of CLK's edge to turn on, so a data fall may land
+a little after CLK's 50% point. The low phase is about twice the high phase, because the precharge pMOS
+must also charge N1 through A and the slow output nMOS must pull Y under 10% of VDD. At the slowest CLK
+slew (2.507 ns) the widths grow to 80.9 and 289.6 ps at tt. doc/timing_rules.rst gives the benches.
 
 Characterisation
 ----------------
@@ -420,16 +459,27 @@ The Verilog models in verilog/brdyn.v carry specify delays from the tt Liberty a
 second load (0.216 ns, 4.16 fF), and the test ``specify-committed`` (tests/liberty.test) reads each one
 back to its table entry.
 
-In the CI run of 2026-12-20 on commit 13e875d, ``char`` ran 102 transients at each corner, 26 for br_hsinv_1 and 76 for br_dand2_f1,
-each with its probe, so 204 for both corners against the plan's budget of 8,000 for the whole library.
-Its ngspice sessions took 24.4 s at tt and 27.1 s at ss, summed over the cells, which ran two at a time on
-two cores. The windows of br_dand2_f1's precharge reach 20 ns at 0.3 pF, so its transients took about
-0.3 s each against 0.08 s for br_hsinv_1. The constraint groups, which the plan counts at about 2,200
-transients a corner for the whole library, are not characterised yet.
+The constraint tables of a domino cell are found by bisection. Every point of every table first has
+both ends of its bracket simulated, one that must fail and one that must pass, and then 6 halvings, so
+8 transients a point. Each round of all points is one ngspice session. hold_falling comes last, since
+its pin rises at the setup_falling found at the same point. br_dand2_f1 has 28 points a corner (six
+2 x 2 data tables and two 2-point width tables), so 224 transients. Its last steps range from 1.5 ps
+(hold_falling at the fastest slews) to 74 ps (setup_falling at the slowest).
 
-In the same run signoff's arcs check simulated every table again at one grid point and at each sharp
-bend, and all 103 of its items passed: delays and slews within 5% or 2 ps, pin capacitance, leakage and
-energy within a factor of 1.35.
+In the CI run of 2026-12-20 on commit 2a2d0b3, ``char`` ran 326 transients at tt and 326 at ss, 26 for br_hsinv_1 and 300 for
+br_dand2_f1 at each, every cell with its probe, against the plan's budget of 8,000 for both corners of the
+whole library. Its ngspice sessions took 157.7 s at tt and 165.1 s at ss, summed over the
+cells, which ran two at a time on two cores. The constraint benches, with their 1 ps steps at the fastest
+slews, take about 0.45 s a transient, and the windows of br_dand2_f1's precharge reach 20 ns at 0.3 pF,
+so its arc transients take about 0.3 s each against 0.08 s for br_hsinv_1.
+
+signoff's arcs check simulated every delay, slew, capacitance, leakage and energy table again in the
+same run, at one grid point and at each sharp bend, and all 103 of its items passed: delays and slews
+within 5% or 2 ps, pin capacitance, leakage and energy within a factor of 1.35. It notes br_dand2_f1's
+constraints as not simulated, because no allowed input sequence shows them. The project's own test
+re-simulates them instead (doc/timing_rules.rst, section Constraint benches), and ``sweep-setup-falling``
+(tests/sweep.test) checks A's setup_falling at the fastest slews with a 2 ps sweep of its own, which found
+50 ps against the 52.5 ps written.
 
 Chain4 sizing sweep
 -------------------

@@ -105,9 +105,9 @@ step is open, and it stands in signoff/pending until that step exists and passes
      - high
      - Constraint tables of 2 x 2 with at most 6 steps, windows and steps sized per point, a 10 ns largest step for
        long benches, and 8,000 transients for both corners. Every stage prints its time and transient count.
-     - Partly: the CI run of 2026-12-20 on commit 13e875d under ``taskset -c 0,1`` with an empty HOME ended in
-       371 s of stages, and ``char`` of both cells took 102 transients at each corner. Open until the constraint
-       groups and the benches run in CI (plan:ci:budget).
+     - Partly: the CI run of 2026-12-20 on commit 2a2d0b3 under ``taskset -c 0,1`` with an empty HOME ended in
+       581 s of stages, and ``char`` of both cells took 326 transients at each corner, 224 of them for
+       br_dand2_f1's constraint tables. Open until the benches and the other cells run in CI (plan:ci:budget).
    * - B2
      - Against the kit chain's 266 ps (tt) and 432 ps (ss) the 4-deep ratio stayed at 0.82 to 0.91 at tt with 1 fF of
        wiring on X and Y, whatever the stack and foot. br_hsinv_1 switches only 36 mV above sg13g2_inv_1.
@@ -218,9 +218,9 @@ changed for each. A row that waits for a later part stands in signoff/pending un
      - The count was redone with R3's groups (about 7,200 transients for both corners), the cost taken from a
        one-thread timing of windowed transients, and long windows kept to the hold bench. Every CI run prints
        char's transients and ngspice seconds for each corner.
-     - The CI stage table. In the run of 2026-12-20 on commit 13e875d, ``char`` of br_hsinv_1 and br_dand2_f1 took
-       102 transients at each corner, 24.4 s (tt) and 27.1 s (ss) of ngspice, 204 of the 8,000 for both corners
-       (brdyn datasheet, section Characterisation).
+     - The CI stage table. In the run of 2026-12-20 on commit 2a2d0b3, ``char`` of br_hsinv_1 and br_dand2_f1 took
+       326 transients at each corner, constraint tables included, 157.7 s (tt) and 165.1 s (ss) of ngspice, 652 of
+       the 8,000 for both corners (brdyn datasheet, section Characterisation).
    * - R7
      - A kit flop driving A of a domino AND2 passes hold by +0.763 ns in OpenSTA 3.1. No-change groups change nothing,
        zero-cycle checks either still pass, fail the legal precharge race or empty the pulse-width report.

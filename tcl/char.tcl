@@ -836,9 +836,7 @@ proc brdyn::char_corner {cell corner} {
     set constraints {}
     set searched 0
     if {[dict get $info kind] eq "footed"} {
-        variable constraint_load_index
-        dict set info constraint_slews [constraint_slews $grid]
-        dict set info constraint_load [expr {[lindex $loads $constraint_load_index] * 1e-12}]
+        set info [constraint_info $info $grid]
         lassign [char_constraints $folder $cell $info $netlist $vdd] constraints searched
     }
     set points [char_points $info $vdd $grid $settle]

@@ -151,6 +151,14 @@ proc brdyn::side_sources {info vdd pin} {
 
 # SEARCHES
 
+# A footed cell's info with the slews and the load of its constraint benches.
+proc brdyn::constraint_info {info grid} {
+    variable constraint_load_index
+    dict set info constraint_slews [constraint_slews $grid]
+    dict set info constraint_load [expr {[lindex $grid 1 $constraint_load_index] * 1e-12}]
+    return $info
+}
+
 proc brdyn::bracket_end {kind side data_ramp clock_ramp setup} {
     variable brackets
     lassign [dict get $brackets $kind $side] data_share clock_share setup_share margin
@@ -469,10 +477,7 @@ proc brdyn::recheck_constraints {liberty_file cell corner log_file folder} {
     if {![file readable $liberty_file]} {
         fail "no Liberty [relative $liberty_file]"
     }
-    variable constraint_load_index
-    set grid [char_grid $corner]
-    dict set info constraint_slews [constraint_slews $grid]
-    dict set info constraint_load [expr {[lindex $grid 1 $constraint_load_index] * 1e-12}]
+    set info [constraint_info $info [char_grid $corner]]
     set text [read_file $liberty_file]
     set logged [constraint_log $log_file]
     set vdd [dict get [corner $corner] vdd]

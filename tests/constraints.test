@@ -5,7 +5,7 @@ source [file join $repository tcl constraints.tcl]
 source [file join $repository tcl liberty.tcl]
 
 set cases [file join $repository tests cases]
-set dand2 [dict merge [brdyn::char_cell br_dand2_f1] {constraint_slews {0.0186 2.507} constraint_load 1e-15}]
+set dand2 [brdyn::constraint_info [brdyn::char_cell br_dand2_f1] [brdyn::char_grid tt]]
 
 proc built_liberty {corner} {
     return [brdyn::library_file $corner]
@@ -218,6 +218,14 @@ test planted-index {a table indexed at other slews than char took is refused} -b
     brdyn::liberty_constraint $text br_dand2_f1 $dand2 setup_falling B
 } -returnCodes error -result {Liberty br_dand2_f1 CLK->B setup_falling rise_constraint is indexed at 1.263 ns, not at 2.507}
 
+test planted-index-edge {an index within 1e-4 of char's slew is taken, and one just past it is refused} -body {
+    set text [brdyn::read_file [file join $cases lib_constraints_good.lib]]
+    lmap given {2.50725 2.50726} {
+        catch {brdyn::liberty_constraint [string map [list {index_1 ("0.0186, 2.507");} "index_1 (\"0.0186, $given\");"] \
+            $text] br_dand2_f1 $dand2 setup_falling B}
+    }
+} -result {0 1}
+
 test width-one-dimension {a width table is read as one value per CLK slew} -body {
     dict get [brdyn::liberty_constraint [brdyn::read_file [file join $cases lib_constraints_good.lib]] \
         br_dand2_f1 $dand2 width_low CLK] index_2
@@ -229,6 +237,23 @@ test width-short-values {a width table with fewer values than index points is re
     brdyn::liberty_constraint $text br_dand2_f1 $dand2 width_low CLK
 } -returnCodes error -result {Liberty br_dand2_f1 CLK->CLK min_pulse_width fall_constraint has no index_2 and its values are not one list as long as index_1}
 
+# UNDECIDED BRACKET
+# A bracket whose failing end passes leaves the search undecided, and char must stop.
+
+test bisect-undecided {a bracket end that does not give its verdict stops the search} -setup {
+    set saved $brdyn::brackets
+    dict set brdyn::brackets setup_rising fail {0.25 0.25 0 100e-12}
+    set folder [brdyn::fresh_folder test bisect_undecided]
+    brdyn::spice_folder $folder tt
+} -body {
+    set search [brdyn::constraint_search $dand2 setup_rising A 0 0]
+    set lines {}
+    brdyn::bisect $folder undecided br_dand2_f1 $dand2 [brdyn::path build extracted br_dand2_f1.spice] 1.2 \
+        [list $search] lines
+} -cleanup {
+    set brdyn::brackets $saved
+} -returnCodes error -match glob -result {setup_rising:A/0/0: the bracket's fail end (0.1155 ns) did not fail (build/test/bisect_undecided/undecided_0.log)}
+
 # GLITCH
 # A data fall just inside setup_rising leaves Y under 10% of VDD through evaluate. Moved later by the
 # larger of 30% and two bisection steps, it must show a pulse past 10%. Taken at the fastest slews,
@@ -237,7 +262,7 @@ test width-short-values {a width table with fewer values than index points is re
 proc glitch {corner} {
     global dand2 repository
     set vdd [dict get [brdyn::corner $corner] vdd]
-    set info [dict replace $dand2 constraint_slews [brdyn::constraint_slews [brdyn::char_grid $corner]]]
+    set info [brdyn::constraint_info $dand2 [brdyn::char_grid $corner]]
     set entry [brdyn::liberty_constraint [brdyn::read_file [built_liberty $corner]] br_dand2_f1 $info setup_rising A]
     set stated [lindex [dict get $entry values] 0 0]
     lassign [brdyn::recheck_values setup_rising $stated \
