@@ -59,6 +59,10 @@ test are held high.
 A pulse narrower than its edges is cut where its rising and falling ramps meet, so a short width is a
 runt, as it would be on a wire.
 
+The widths are judged on Y, not on X reaching 10% and 90% of VDD as the plan words them, so that a width
+short of the stated one shows as a wrong Y in the re-simulation. Y under 10% of VDD needs X high enough to
+turn the 2.24 um output pMOS off, and Y at 90% needs X well under the inverter's switching point.
+
 The tests ``recheck-built-tt`` and ``recheck-built-ss`` (tests/constraints.test) simulate every table
 again at its point of largest magnitude. The cell must pass at the stated value and fail short of it by
 the larger of 30% of its magnitude and two bisection steps. hold_falling must pass at its stated value
