@@ -353,7 +353,7 @@ proc brdyn::constraint_rows {results kind pin} {
 # CHAR LOG
 
 # The results of a char log: kind -> pin -> i -> j -> {stated raw step}. A line that is not a bench or
-# a result line is an error.
+# a result line, a point given twice and a step that is not above zero are errors.
 proc brdyn::constraint_log {file} {
     if {![file readable $file]} {
         fail "no constraint log [relative $file]"
@@ -365,8 +365,11 @@ proc brdyn::constraint_log {file} {
         }
         if {![regexp {^result (\w+) (\w+) (\d+) (\d+) stated (\S+) raw (\S+) step (\S+)$} $line \
                 -> kind pin i j stated raw step]
-                || ![is_number $stated] || ![is_number $raw] || ![is_number $step]} {
+                || ![is_number $stated] || ![is_number $raw] || ![is_number $step] || $step <= 0} {
             fail "unreadable line in [relative $file]: $line"
+        }
+        if {[dict exists $results $kind $pin $i $j]} {
+            fail "[relative $file] gives $kind $pin ($i, $j) twice"
         }
         dict set results $kind $pin $i $j [list $stated $raw $step]
     }

@@ -154,6 +154,16 @@ test log-garbled-number {a result whose figure is not a number is refused} -body
     brdyn::constraint_log [log_case number "result hold_falling A 1 0 stated 0 raw -0.2.5 step 0.1\n"]
 } -returnCodes error -match glob -result {unreadable line in *}
 
+test log-twice {a point given twice is refused} -body {
+    set line "result setup_falling A 0 0 stated 0.05 raw 0.05 step 0.009"
+    brdyn::constraint_log [log_case twice "$line\n$line\n"]
+} -returnCodes error -match glob -result {*twice.log gives setup_falling A (0, 0) twice}
+
+test log-zero-step {a step of zero is refused, and the least positive one taken} -body {
+    list [catch {brdyn::constraint_log [log_case zero "result hold_falling A 1 0 stated 0 raw -0.25 step 0\n"]}] \
+        [catch {brdyn::constraint_log [log_case tiny "result hold_falling A 1 0 stated 0 raw -0.25 step 1e-9\n"]}]
+} -result {1 0}
+
 test log-empty {a log with no result is refused} -body {
     brdyn::constraint_log [log_case empty "setup_rising:A/0/0@fail         -0.3  peak 1.2000  fail\n"]
 } -returnCodes error -match glob -result {no results in *empty.log}

@@ -153,20 +153,9 @@ proc pulse_rows {log label} {
 # The smallest figure of the CLK min_pulse_width table of br_dand2_f1 for one phase.
 proc least_width {corner phase} {
     set text [brdyn::read_file [lindex [corner_libraries $corner] 1]]
-    set timing [brdyn::liberty_timing $text br_dand2_f1 CLK CLK min_pulse_width]
     set table [dict get {high rise_constraint low fall_constraint} $phase]
-    set groups [brdyn::liberty_groups $timing $table]
-    if {[llength $groups] != 1} {
-        brdyn::fail "Liberty br_dand2_f1 CLK min_pulse_width holds [llength $groups] $table tables"
-    }
-    foreach statement [brdyn::liberty_statements [lindex $groups 0 1]] {
-        lassign $statement kind name arguments
-        if {$kind eq "complex" && $name eq "values"} {
-            set values [concat {*}[brdyn::liberty_rows $arguments "br_dand2_f1 $table values"]]
-            return [tcl::mathfunc::min {*}$values]
-        }
-    }
-    brdyn::fail "Liberty br_dand2_f1 CLK min_pulse_width $table has no values"
+    set entry [brdyn::liberty_table $text br_dand2_f1 CLK CLK min_pulse_width $table]
+    return [tcl::mathfunc::min {*}[concat {*}[dict get $entry values]]]
 }
 
 # CASES

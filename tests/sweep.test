@@ -1,6 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $repository tcl ngspice.tcl]
 source [file join $repository tcl liberty.tcl]
+source [file join $repository tcl char.tcl]
+source [file join $repository tcl constraints.tcl]
 
 set cases [file join $repository tests cases]
 set scratch [file join $repository build test sweep_cases]
@@ -19,38 +21,26 @@ set sweep [dict create \
     largest_step 1e-12]
 
 # LIBERTY AND CHAR LOG
+# Read with the project's readers; only the bench and the search below are this test's own.
 
-# A's setup_falling rise_constraint at the table's first point (slew in ns), in ns.
-proc liberty_setup {file slew} {
+# A's setup_falling rise_constraint at the table's first point, in ns. The table must be indexed at the
+# slews given, in ns.
+proc liberty_setup {file slews} {
     if {![file readable $file]} {
         error "no Liberty [brdyn::relative $file]"
     }
-    set table [brdyn::liberty_table [brdyn::read_file $file] br_dand2_f1 A CLK setup_falling rise_constraint]
-    foreach index {index_1 index_2} {
-        set given [lindex [dict get $table $index] 0]
-        if {![brdyn::is_number $given] || abs($given - $slew) > 1e-4 * $slew} {
-            error "Liberty setup_falling of A has $index from $given ns, not from $slew"
-        }
-    }
-    return [lindex [dict get $table values] 0 0]
+    set info [dict merge [brdyn::char_cell br_dand2_f1] [dict create constraint_slews $slews]]
+    set entry [brdyn::liberty_constraint [brdyn::read_file $file] br_dand2_f1 $info setup_falling A]
+    return [lindex [dict get $entry values] 0 0]
 }
 
 # The stated value and last bisection step of char's result for A at (0, 0), in ns.
 proc char_result {file} {
-    if {![file readable $file]} {
-        error "no char log [brdyn::relative $file]"
+    set results [brdyn::constraint_log $file]
+    if {![dict exists $results setup_falling A 0 0]} {
+        error "[brdyn::relative $file] has no result for setup_falling A 0 0"
     }
-    set where [brdyn::relative $file]
-    set lines [regexp -all -inline -line {^result setup_falling A 0 0\M.*$} [brdyn::read_file $file]]
-    if {[llength $lines] != 1} {
-        error "$where holds [llength $lines] result lines for setup_falling A 0 0"
-    }
-    set line [lindex $lines 0]
-    if {![regexp {^result setup_falling A 0 0 stated (\S+) raw (\S+) step (\S+)$} $line -> stated raw step]
-            || ![brdyn::is_number $stated] || ![brdyn::is_number $raw] || ![brdyn::is_number $step]
-            || $step <= 0} {
-        error "unreadable result line in $where: $line"
-    }
+    lassign [dict get $results setup_falling A 0 0] stated raw step
     return [list $stated $step]
 }
 
@@ -194,36 +184,38 @@ proc compare_boundary {boundary stated step sweep_step} {
 
 # REFUSALS: LIBERTY
 
+set good_liberty [file join $cases lib_constraints_good.lib]
+set case_slews {0.0186 2.507}
+
 test sweep-liberty-read {the case Liberty gives A's setup_falling at (0, 0)} -body {
-    liberty_setup [file join $cases sweep_dand2.lib] 0.0186
-} -result 0.052875
+    liberty_setup $good_liberty $case_slews
+} -result 0.052516
 
 test sweep-liberty-missing {a missing Liberty is refused} -body {
-    liberty_setup [file join $scratch brdyn_tt_1p20V_25C.lib] 0.0186
+    liberty_setup [file join $scratch brdyn_tt_1p20V_25C.lib] $case_slews
 } -returnCodes error -match glob -result {no Liberty *}
 
 proc shifted_liberty {name first} {
-    global cases scratch
-    set text [brdyn::read_file [file join $cases sweep_dand2.lib]]
-    set text [string map [list {index_1 ("0.0186,} "index_1 (\"$first,"] $text]
+    global good_liberty scratch
+    set text [string map [list {index_1 ("0.0186,} "index_1 (\"$first,"] [brdyn::read_file $good_liberty]]
     set file [file join $scratch $name.lib]
     brdyn::write_file $file $text
     return $file
 }
 
 test sweep-liberty-index-inside {an index 1 fs from 18.6 ps is taken} -body {
-    liberty_setup [shifted_liberty inside 0.018601] 0.0186
-} -result 0.052875
+    liberty_setup [shifted_liberty inside 0.018601] $case_slews
+} -result 0.052516
 
 test sweep-liberty-index-past {an index 2 fs from 18.6 ps is refused} -body {
-    liberty_setup [shifted_liberty past 0.018602] 0.0186
-} -returnCodes error -result {Liberty setup_falling of A has index_1 from 0.018602 ns, not from 0.0186}
+    liberty_setup [shifted_liberty past 0.018602] $case_slews
+} -returnCodes error -result {Liberty br_dand2_f1 CLK->A setup_falling rise_constraint is indexed at 0.018602 ns, not at 0.0186}
 
-test sweep-liberty-no-group {a Liberty without the setup_falling group is refused} -body {
-    set text [string map {setup_falling setup_rising} [brdyn::read_file [file join $cases sweep_dand2.lib]]]
+test sweep-liberty-no-group {a Liberty without A's setup_falling group is refused} -body {
+    set text [string map {"timing_type : setup_falling;" "timing_type : setup_rising;"} [brdyn::read_file $good_liberty]]
     brdyn::write_file [file join $scratch no_group.lib] $text
-    liberty_setup [file join $scratch no_group.lib] 0.0186
-} -returnCodes error -match glob -result {Liberty has no arc br_dand2_f1 CLK->A setup_falling}
+    liberty_setup [file join $scratch no_group.lib] $case_slews
+} -returnCodes error -result {Liberty has no arc br_dand2_f1 CLK->A setup_falling}
 
 # REFUSALS: CHAR LOG
 
@@ -244,27 +236,27 @@ test sweep-log-read {char's result line gives the stated value and the last step
 
 test sweep-log-missing-file {a missing char log is refused} -body {
     char_result [file join $scratch constraints.log]
-} -returnCodes error -match glob -result {no char log *}
+} -returnCodes error -match glob -result {no constraint log *}
 
 test sweep-log-missing-line {a log with the neighbouring results but not A at (0, 0) is refused} -body {
     char_result [char_log missing {{result setup_falling B 0 0 stated 0.0624375 raw 0.0624375 step 0.0095625}}]
-} -returnCodes error -match glob -result {* holds 0 result lines for setup_falling A 0 0}
+} -returnCodes error -match glob -result {* has no result for setup_falling A 0 0}
 
 test sweep-log-twice {a log with the line twice is refused} -body {
     char_result [char_log twice [list $good_line $good_line]]
-} -returnCodes error -match glob -result {* holds 2 result lines for setup_falling A 0 0}
+} -returnCodes error -match glob -result {* gives setup_falling A (0, 0) twice}
 
 test sweep-log-garbled-number {a step with a unit glued on is refused} -body {
     char_result [char_log garbled [list [string map {0.0095625 0.0095625ns} $good_line]]]
-} -returnCodes error -match glob -result {unreadable result line in *step 0.0095625ns}
+} -returnCodes error -match glob -result {unreadable line in *step 0.0095625ns}
 
 test sweep-log-no-step {a line cut before its step is refused} -body {
     char_result [char_log cut {{result setup_falling A 0 0 stated 0.052875 raw 0.052875}}]
-} -returnCodes error -match glob -result {unreadable result line in *}
+} -returnCodes error -match glob -result {unreadable line in *}
 
 test sweep-log-zero-step {a step of zero is refused} -body {
     char_result [char_log zero [list [string map {0.0095625 0} $good_line]]]
-} -returnCodes error -match glob -result {unreadable result line in *step 0}
+} -returnCodes error -match glob -result {unreadable line in *step 0}
 
 test sweep-agreement-inside {a stated value 0.9e-4 from the Liberty's agrees} -body {
     check_agreement 0.052875 [expr {0.052875 * (1 + 0.9e-4)}]
@@ -391,7 +383,8 @@ test compare-high-past {a boundary just above the window's high end is refused} 
 
 test sweep-setup-falling {a 2 ps sweep of u from 0 to 150 ps finds A's setup_falling at (0, 0) where char states it} -body {
     set slew [expr {[dict get $sweep slew] * 1e9}]
-    set liberty [liberty_setup [file join $repository build lib brdyn_tt_1p20V_25C.lib] $slew]
+    set slews [list $slew [lindex [brdyn::constraint_slews [brdyn::char_grid tt]] end]]
+    set liberty [liberty_setup [file join $repository build lib brdyn_tt_1p20V_25C.lib] $slews]
     lassign [char_result [file join $repository build char br_dand2_f1 tt constraints.log]] stated step
     check_agreement $liberty $stated
 
