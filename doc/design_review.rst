@@ -157,8 +157,10 @@ Later findings
 --------------
 
 A later reading of the plan found R1 to R5 in characterisation and the Verilog models, and the budget
-arithmetic (R6). A review of the revised characterisation with OpenSTA 3.1 found R7 and R8. The plan was
-changed for each. A row that waits for a later part stands in signoff/pending under its key.
+arithmetic (R6). A review of the revised characterisation with OpenSTA 3.1 found R7 and R8. The constraint
+groups' own OpenSTA tests, a routed trial block and a further review found R9 to R12, and a held-out
+re-simulation of br_dand2_f1's constraints found R13. The plan was changed for each. A row that waits for
+a later part stands in signoff/pending under its key.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +240,43 @@ changed for each. A row that waits for a later part stands in signoff/pending un
        on its raw value before the clamp.
      - ``short-share``, ``short-steps``, ``short-negative`` and ``short-hold`` hold the rule, and
        ``recheck-built-tt`` and ``recheck-built-ss`` apply it.
+   * - R9
+     - An input port whose delay is set from CLK's rise drives domino B directly. R7's line lists only
+       registers, so hold reports +1.2 ns MET. Taking the clock as the start reports the port but drops all
+       24 low-phase pulse-width rows of a routed block.
+     - high
+     - The register line stays, the ports the user names in brdyn_rise_ports get the same line with
+       ``-from [get_ports ...]``, and every unnamed port that reaches a domino data pin through no register
+       is warned of.
+     - open: ``sta-port-tt`` and ``sta-port-ss`` are known misses (plan:sdc:ports)
+   * - R10
+     - The budget priced every transient at br_dand2_f1's 14 devices. Cells holding 24 of the 31 data pins
+       extract to an estimated 18 to 28 devices, so 8,000 transients would take about 48 minutes on 2 cores.
+     - high
+     - Count device time points (under 1.5 x 10^8), spend fewer than 7 transients a constraint point, give
+       peak-verdict benches the largest step their edges allow, and time larger cells before drawing them.
+     - open: plan:ci:budget
+   * - R11
+     - A generated clock whose rise is CLK's rise, or a port set from a virtual clock, launches a data fall
+       into evaluate that R7's line does not reach (+1.172 and +1.200 ns MET). ``-rise_from [all_clocks]``
+       catches both but fails a clock that rises at CLK's fall.
+     - high
+     - brdyn_rise_clocks lists the clocks whose rise is the domino clock's, and the SDC file stops on any
+       other clock not listed in brdyn_other_clocks.
+     - open: plan:review2:11
+   * - R12
+     - br_dand2_f1.mag was written by a 1,000-line Magic script in the cell's folder, where the requirement
+       asks for a hand-drawn layout.
+     - low
+     - The layout is our own, drawn by one generator in tcl/draw.tcl from each cell's hand-written SIZES and
+       CIRCUIT tables in cells/CELL/draw.tcl, and committed as the source that ``views`` reads.
+     - ``draw-reproduces`` (tests/views.test) runs each cell's script and compares the result with the
+       committed br_dbuf_f1.mag, br_dand2_f1.mag and br_dor2_f1.mag line for line.
+   * - R13
+     - The constraint benches start from the DC operating point. After a real evaluate and precharge the
+       internal nodes of br_dand2_f1 sit near 0.69 and 0.66 V at ss instead of 0.89 and 0.86 V, and four
+       setup_rising points at ss let the data fall up to 7.8 ps too late.
+     - medium
+     - Every constraint bench starts with an evaluate that turns the whole pull-down on and a precharge of
+       the cell's least low width.
+     - open: plan:review2:13

@@ -68,6 +68,10 @@ Drawing rules that keep the grown pSD inside the strip:
 - pMOS channels between y 2.06 and 3.30 (0.30 um inside the strip)
 - n-diffusion below y 1.44 (0.31 um from NWell, NW.d)
 
+The domino cells are drawn by one Magic generator, tcl/draw.tcl, which each cell's own draw.tcl runs with
+that cell's sizes, circuit table and ports. It keeps these rules, and it also keeps p-diffusion 0.11 um
+inside each side, because the 0.18 um of pSD grown from it must end within the strip's 0.07 um.
+
 Abutment run
 ------------
 

@@ -10,6 +10,8 @@ Liberty
 - CLK carries ``clock : true``. Evaluate is a CLK rising arc to Y (cell_rise, rise_transition) and
   precharge a CLK falling arc (cell_fall, fall_transition).
 - Each data pin has a positive_unate rising arc to Y, taken with the input rising during evaluate.
+- The clock arcs are taken in the slowest input state that discharges X: every input high in an AND,
+  one input high in an OR (A of br_dor2_f1).
 - Each data pin has setup_rising and hold_falling fall constraints and a setup_falling rise constraint to
   CLK, so that a data fall lands before CLK rises and after CLK falls, and a data rise lands early enough
   for Y to rise fully before CLK falls.
@@ -32,7 +34,7 @@ Constraint benches
 
 Every constraint bench loads Y with the grid's smallest load (1 fF), so the figure is the cell's own and
 the load's share stays in the delay arcs, where the STA tool adds it. The data inputs that are not under
-test are held high.
+test are held where the pin under test decides Y: high in br_dand2_f1 and low in br_dor2_f1.
 
 .. list-table::
    :header-rows: 1
@@ -50,10 +52,12 @@ test are held high.
      - as setup_falling with the pin rising at the setup_falling found, and the pin falling again
      - as setup_falling
    * - min_pulse_width, high
-     - every data input high, CLK high for the width
+     - the slowest input state that discharges X (every input of an AND, one input of an OR), CLK high
+       for the width
      - as setup_falling
    * - min_pulse_width, low
-     - an evaluate with every input high, the input next to the foot falls, then CLK is low for the width
+     - an evaluate with the input next to the foot high (B of br_dand2_f1, A of the others) and the
+       other inputs held as in the setup benches, then that input falls and CLK is low for the width
      - Y stays at or under 10% of VDD from CLK's rise until 1 ns later
 
 A pulse narrower than its edges is cut where its rising and falling ramps meet, so a short width is a

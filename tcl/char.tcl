@@ -1,10 +1,14 @@
 namespace eval brdyn {
     # CELLS
     # kind static: one input, inverting. kind footed: a clocked domino gate whose data arcs are taken
-    # with the other data inputs at their side level; bottom is the data input next to the foot.
+    # with the other data inputs at their side level. evaluate lists the inputs held high for the clock
+    # arcs and the high phase, the slowest state that discharges X; bottom is the input that falls
+    # first in the low-phase bench.
     variable char_cells {
         br_hsinv_1  {kind static function "!A" inputs {A} output Y}
-        br_dand2_f1 {kind footed function "CLK&A&B" clock CLK data {A B} side 1 bottom B output Y}
+        br_dbuf_f1  {kind footed function "CLK&A" clock CLK data {A} side 1 evaluate {A} bottom A output Y}
+        br_dand2_f1 {kind footed function "CLK&A&B" clock CLK data {A B} side 1 evaluate {A B} bottom B output Y}
+        br_dor2_f1  {kind footed function "CLK&(A|B)" clock CLK data {A B} side 0 evaluate {A} bottom A output Y}
     }
 
     # GRID
@@ -32,6 +36,11 @@ namespace eval brdyn {
     # clock edge of the data arcs, 20-80% in ns
     variable data_clock_slew 0.05
 
+    # A domino cell's X is held high by the keeper alone when CLK is high and the pull-down is off, so
+    # the operating point has a metastable solution beside the held one. Each deck starts the search
+    # from X precharged.
+    variable dynamic_node X
+
     # pin capacitance is taken at this grid point (slew index, load index)
     variable capacitance_point {2 0}
 
@@ -46,6 +55,17 @@ namespace eval brdyn {
         br_hsinv_1 {
             static cell_rise "A to Y rising"                  {sg13g2_inv_1 Y A cell_rise}
             static cell_fall "A to Y falling"                 {sg13g2_inv_1 Y A cell_fall}
+        }
+        br_dbuf_f1 {
+            clock cell_rise  "evaluate, CLK rising"           {sg13g2_buf_1 X A cell_rise}
+            clock cell_fall  "precharge, CLK falling"         {sg13g2_buf_1 X A cell_fall}
+            data:A cell_rise "A rising in evaluate"           {sg13g2_buf_1 X A cell_rise}
+        }
+        br_dor2_f1 {
+            clock cell_rise  "evaluate, CLK rising"           {sg13g2_or2_1 X A cell_rise}
+            clock cell_fall  "precharge, CLK falling"         {sg13g2_or2_1 X A cell_fall}
+            data:A cell_rise "A rising in evaluate"           {sg13g2_or2_1 X A cell_rise}
+            data:B cell_rise "B rising in evaluate"           {sg13g2_or2_1 X B cell_rise}
         }
         br_dand2_f1 {
             clock cell_rise  "evaluate, CLK rising"           {sg13g2_and2_1 X A cell_rise}
@@ -224,7 +244,8 @@ proc brdyn::point_inputs {info} {
     return [concat [dict get $info data] [list [dict get $info clock]]]
 }
 
-# Clock arcs of a footed cell: CLK rises with every data input high, and falls once Y has risen.
+# Clock arcs of a footed cell: CLK rises with the evaluate inputs high and the rest low, and falls once
+# Y has risen.
 proc brdyn::clock_point {info vdd name slew load settle} {
     set clock [dict get $info clock]
     set ramp [ramp $slew]
@@ -235,7 +256,7 @@ proc brdyn::clock_point {info vdd name slew load settle} {
     set stop [expr {$t2 + $fall_window}]
     set sources [dict create $clock [pulse 0 $vdd $t1 $ramp $t2 $ramp]]
     foreach pin [dict get $info data] {
-        dict set sources $pin [steady $vdd]
+        dict set sources $pin [steady [expr {$pin in [dict get $info evaluate] ? $vdd : 0}]]
     }
     set node [string tolower $clock]
     set measures [concat \
@@ -373,7 +394,12 @@ proc brdyn::char_deck {cell info netlist vdd} {
         lappend lines [format "V%s %s 0 PWL(0 {%s_v0} {%s_t1} {%s_v0} {%s_t1+%s_r1} {%s_v1} {%s_t2} {%s_v1} {%s_t2+%s_r2} {%s_v2})" \
             $node $node {*}[lrepeat 11 $node]]
     }
-    lappend lines "VDD vdd 0 {vdd}" "" "* CELL" "XDUT [join $nodes { }] $cell" "CL y 0 {cload}" ""
+    lappend lines "VDD vdd 0 {vdd}" "" "* CELL" "XDUT [join $nodes { }] $cell" "CL y 0 {cload}"
+    if {[dict get $info kind] eq "footed"} {
+        variable dynamic_node
+        lappend lines [format ".nodeset v(xdut.%s)=%g" [string tolower $dynamic_node] $vdd]
+    }
+    lappend lines ""
     return $lines
 }
 

@@ -106,13 +106,16 @@ proc brdyn::bench_hold_falling {info vdd pin value data_ramp clock_ramp setup la
     return [bench_setup_falling $info $vdd $pin $setup $data_ramp $clock_ramp $latest $value]
 }
 
-# CLK high for value with every data input high: Y must pass full_pct before CLK's fall crosses 50%.
+# CLK high for value with the evaluate inputs high: Y must pass full_pct before CLK's fall crosses 50%.
 proc brdyn::bench_width_high {info vdd value clock_ramp} {
     variable bench_start
     variable full_pct
     set rise [expr {$bench_start + $clock_ramp / 2.0}]
     set fall [expr {$rise + $value}]
-    set sources [side_sources $info $vdd ""]
+    set sources [dict create]
+    foreach pin [dict get $info data] {
+        dict set sources $pin [steady [expr {$pin in [dict get $info evaluate] ? $vdd : 0}]]
+    }
     dict set sources [dict get $info clock] [runt_pulse 0 $vdd $rise $clock_ramp $fall $clock_ramp]
     return [dict create sources $sources stop [expr {$fall + $clock_ramp / 2.0}] \
         measures [list [format "meas tran top max v(y) from=0 to=%.6g" $fall]] \

@@ -9,6 +9,17 @@ namespace eval brdyn {
         br_hsinv_1 {
             {(A => Y)}                   {Y A combinational {cell_rise cell_fall}}
         }
+        br_dbuf_f1 {
+            {(posedge CLK => (Y : CLK))} {Y CLK rising_edge cell_rise}
+            {(negedge CLK => (Y : CLK))} {Y CLK falling_edge cell_fall}
+            {(posedge A => (Y : A))}     {Y A combinational cell_rise}
+        }
+        br_dor2_f1 {
+            {(posedge CLK => (Y : CLK))} {Y CLK rising_edge cell_rise}
+            {(negedge CLK => (Y : CLK))} {Y CLK falling_edge cell_fall}
+            {(posedge A => (Y : A))}     {Y A combinational cell_rise}
+            {(posedge B => (Y : B))}     {Y B combinational cell_rise}
+        }
         br_dand2_f1 {
             {(posedge CLK => (Y : CLK))} {Y CLK rising_edge cell_rise}
             {(negedge CLK => (Y : CLK))} {Y CLK falling_edge cell_fall}

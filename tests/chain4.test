@@ -117,6 +117,27 @@ test chain4-rule-note {a point that did not evaluate misses the rule} -body {
     chain4::shortfall {note {no eval_s}} $static
 } -result {no eval_s}
 
+test chain4-rule-no-share {a cell without a share event is judged on ratio and precharge alone} -setup {
+    chain4::select dor2
+} -body {
+    list [chain4::shortfall [dict create eval_ps 216.0 precharge_ps 100.0] $static] \
+        [chain4::shortfall [dict create eval_ps 216.1 precharge_ps 216.2] $static]
+} -cleanup {
+    chain4::select dand2
+} -result {{} {ratio 0.720, precharge slower than evaluate}}
+
+test chain4-dor2-table {the dor2 table has a column for A and for B and none for the share margin} -setup {
+    chain4::select dor2
+    set file [file join $repository build test chain4_dor2.csv]
+} -body {
+    set row [dict merge [chain4::point {wa 1.44 wb 0.96 foot_ratio 1.0 wpre 0.9 wpout 2.24 wnout 0.15 lkeep 0.5}] \
+        {corners {tt ss} shortfall "ss: ratio 0.730" tt {eval_ps 150.0 ratio 0.6 precharge_ps 140.0} ss {note {no eval_s}}}]
+    chain4::write_csv [list $row] $file
+    split [string trim [brdyn::read_file $file]] \n
+} -cleanup {
+    chain4::select dand2
+} -result {wa,wb,wfoot,wpre,wpout,wnout,lkeep,na,nb,nfoot,npre,npout,nnout,gates,tt_eval_ps,tt_ratio,tt_precharge_ps,ss_eval_ps,ss_ratio,ss_precharge_ps,shortfall {1.44,0.96,1.44,0.9,2.24,0.15,0.5,2,1,2,1,2,1,6,150.0,0.600,140.0,no eval_s,,,"ss: ratio 0.730"}}
+
 # SELECTION
 
 test chain4-worst-ratio {the worse corner is found in either place} -body {
@@ -151,6 +172,29 @@ test chain4-fingers {devices fold into fingers no wider than the template holds}
     set point [chain4::point {wstack 2.4 foot_ratio 2.0 wpre 0.6 wpout 3.36 wnout 0.15 lkeep 0.5}]
     lmap key {nstack wfoot nfoot npre npout nnout gates} {dict get $point $key}
 } -result {3 4.80 5 1 3 1 12}
+
+test chain4-dbuf-rows {the wider row gives the gates of br_dbuf_f1, the nMOS row or the pMOS row} -body {
+    set nmos [chain4::point {wstack 1.92 foot_ratio 2.0 wpre 0.9 wpout 1.12 wnout 0.15 lkeep 0.5} dbuf]
+    set pmos [chain4::point {wstack 0.74 foot_ratio 1.0 wpre 1.5 wpout 3.36 wnout 0.15 lkeep 0.5} dbuf]
+    list [lmap key {nstack nfoot nnout gates} {dict get $nmos $key}] \
+        [lmap key {nstack nfoot npre npout gates} {dict get $pmos $key}]
+} -result {{2 4 1 7} {1 1 2 3 6}}
+
+test chain4-dor2-foot {the foot of br_dor2_f1 follows the wider of A and B, in either place} -body {
+    set wide_a [chain4::point {wa 1.92 wb 0.96 foot_ratio 1.5 wpre 0.9 wpout 1.12 wnout 0.15 lkeep 0.5} dor2]
+    set wide_b [chain4::point {wa 0.96 wb 1.92 foot_ratio 1.5 wpre 0.9 wpout 1.12 wnout 0.15 lkeep 0.5} dor2]
+    lmap point [list $wide_a $wide_b] {lmap key {na nb wfoot nfoot gates} {dict get $point $key}}
+} -result {{2 1 2.88 3 7} {1 2 2.88 3 7}}
+
+test chain4-dbuf-stages {the dbuf deck's br_dand2_f1 stages take the dand2 chain's chosen point} -setup {
+    chain4::select dbuf
+} -body {
+    set lines [chain4::alterparams [chain4::point $chain4::chosen]]
+    list [lsearch -inline $lines {alterparam and_wfoot=*}] [lsearch -inline $lines {alterparam and_nstack=*}] \
+        [expr {[lsearch $lines {alterparam and_*}] < [lsearch $lines {alterparam wpre=*}]}]
+} -cleanup {
+    chain4::select dand2
+} -result {{alterparam and_wfoot=3.84} {alterparam and_nstack=2} 1}
 
 # WAVEFORMS
 
@@ -222,6 +266,14 @@ test chain4-unknown-command {an unknown command gives the usage} -body {
     chain4_run nokit
 } -match glob -result {2 {usage: *}}
 
+test chain4-unknown-chain {a chain the driver does not know is refused} -body {
+    chain4_run point -chain dnand2
+} -match glob -result {1 {*chain4 point: unknown chain 'dnand2' (the chains are dand2, dbuf, dor2)*}}
+
+test chain4-bad-workers-chain {a worker count that is no number is refused after a chain too} -body {
+    chain4_run sweep -chain dbuf -workers many
+} -match glob -result {1 {chain4 sweep: usage: *}}
+
 # CHOSEN POINT
 
 # The schematic's devices as a dict name -> {w l ng}, in um.
@@ -262,9 +314,64 @@ test chain4-schematic-sizes {the schematic of br_dand2_f1 carries the chosen poi
     set differences
 } -result {}
 
+# The devices of a chain's cell schematic that differ from its chosen point, or that the point lacks;
+# stack maps each stack device to its width key.
+proc chosen_differences {chain stack} {
+    global repository
+    set point [chain4::point [chain4::setting chosen $chain] $chain]
+    set cell [chain4::setting cell $chain]
+    set sizes [schematic_sizes [file join $repository cells $cell $cell.spice]]
+    set wanted [dict create \
+        XMPRE [list [dict get $point wpre] 0.13 [dict get $point npre]] \
+        XMKEEP [list 0.15 [dict get $point lkeep] 1] \
+        XMFOOT [list [dict get $point wfoot] 0.13 [dict get $point nfoot]] \
+        XMPOUT [list [dict get $point wpout] 0.13 [dict get $point npout]] \
+        XMNOUT [list [dict get $point wnout] 0.13 [dict get $point nnout]]]
+    dict for {name key} $stack {
+        dict set wanted $name [list [dict get $point $key] 0.13 [dict get $point [chain4::finger_key $key]]]
+    }
+    set differences {}
+    dict for {name size} $wanted {
+        if {![dict exists $sizes $name]} {
+            lappend differences "$name missing"
+            continue
+        }
+        foreach want $size have [dict get $sizes $name] {
+            if {abs($want - $have) > 1e-6} {
+                lappend differences "$name [dict get $sizes $name], not $size"
+                break
+            }
+        }
+    }
+    foreach name [dict keys $sizes] {
+        if {![dict exists $wanted $name]} {
+            lappend differences "$name not in the point"
+        }
+    }
+    return $differences
+}
+
+test chain4-dbuf-schematic-sizes {the schematic of br_dbuf_f1 carries the dbuf chain's chosen point} -body {
+    chosen_differences dbuf {XMA wstack}
+} -result {}
+
+test chain4-dor2-schematic-sizes {the schematic of br_dor2_f1 carries the dor2 chain's chosen point} -body {
+    chosen_differences dor2 {XMA wa XMB wb}
+} -result {}
+
 test chain4-chosen-point {the chosen point meets every rule at tt and ss, and a second simulation agrees} -body {
     lassign [chain4_run compare] status output
     list $status [regexp -all -line {^(tt|ss): \w+ \S+ by \.meas, \S+ from the waveforms$} $output] $output
 } -match glob -result {0 8 *}
+
+test chain4-dbuf-chosen-point {the dbuf chain's chosen point meets every rule at tt and ss, and a second simulation agrees} -body {
+    lassign [chain4_run compare -chain dbuf] status output
+    list $status [regexp -all -line {^(tt|ss): \w+ \S+ by \.meas, \S+ from the waveforms$} $output] $output
+} -match glob -result {0 4 *}
+
+test chain4-dor2-chosen-point {the dor2 chain's chosen point meets every rule at tt and ss, and a second simulation agrees} -body {
+    lassign [chain4_run compare -chain dor2] status output
+    list $status [regexp -all -line {^(tt|ss): \w+ \S+ by \.meas, \S+ from the waveforms$} $output] $output
+} -match glob -result {0 4 *}
 
 cleanupTests

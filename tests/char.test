@@ -169,6 +169,56 @@ test summary-garbled {a count that does not read fails the summary} -body {
     summary_of "transients 26 seconds 2.0\n" "transients many seconds 21.3\n"
 } -returnCodes error -match glob -result {no count of char br_dand2_f1 tt in *}
 
+# SLOWEST EVALUATE STATE
+# br_dor2_f1's clock arcs are taken with one input high. Each single input is simulated at the report
+# point on the extracted netlist, and the one char holds must be the slower, or within 1% of it.
+
+proc single_input_delays {cell corner} {
+    set info [brdyn::char_cell $cell]
+    set vdd [dict get [brdyn::corner $corner] vdd]
+    lassign [brdyn::char_grid $corner] slews loads
+    lassign $brdyn::report_point i j
+    set load [expr {[lindex $loads $j] * 1e-12}]
+    set settle [dict create rise 1e-9 fall 3e-9 cmax $load]
+    set lines {}
+    foreach pin [dict get $info data] {
+        dict set info evaluate [list $pin]
+        lappend lines {*}[brdyn::point_control [brdyn::clock_point $info $vdd $pin [lindex $slews $i] $load $settle]]
+    }
+    set folder [brdyn::fresh_folder test single_input_$corner]
+    brdyn::spice_folder $folder $corner
+    set netlist [brdyn::path build extracted $cell.spice]
+    set blocks [brdyn::run_deck $folder single [concat [brdyn::char_deck $cell $info $netlist $vdd] \
+        [brdyn::control $lines]]]
+    return [lmap pin [dict get $info data] {list $pin [brdyn::figure $blocks $pin d_rise $folder]}]
+}
+
+# The pin of the larger delay, and whether the held one is it or within 1% of it.
+proc slowest_held {delays held} {
+    set slowest [lindex [lsort -real -decreasing -index 1 $delays] 0]
+    set mine [lindex [lsearch -inline -index 0 $delays $held] 1]
+    return [list [lindex $slowest 0] [expr {$mine >= 0.99 * [lindex $slowest 1]}]]
+}
+
+test slowest-held-first {the held pin is the slower one when it comes first} -body {
+    slowest_held {{A 101e-12} {B 100e-12}} A
+} -result {A 1}
+
+test slowest-held-last {a held pin more than 1% faster than the other is refused, in either order} -body {
+    list [slowest_held {{A 98e-12} {B 100e-12}} A] [slowest_held {{B 100e-12} {A 98e-12}} A]
+} -result {{B 0} {B 0}}
+
+test slowest-held-within {a held pin within 1% of the slower one is taken} -body {
+    slowest_held {{A 99.5e-12} {B 100e-12}} A
+} -result {B 1}
+
+foreach corner {tt ss} {
+    test evaluate-state-dor2-$corner "br_dor2_f1's clock arcs hold the slower single input at $corner" -body {
+        set held [lindex [dict get [brdyn::char_cell br_dor2_f1] evaluate] 0]
+        lindex [slowest_held [single_input_delays br_dor2_f1 $corner] $held] 1
+    } -result 1
+}
+
 # LEAKAGE BY A SECOND SIMULATION
 
 # Power from every source of br_hsinv_1 with A at the given level, as the average over the second half
@@ -201,5 +251,45 @@ test leakage-second-simulation {char's leakage of br_hsinv_1 in each state is wi
     }
     list $status $results
 } -result {0 {A agrees !A agrees}}
+
+# Power from every source of a footed cell held in evaluate with its data inputs low, as the average
+# over the second half of a 20 ns transient that starts with a precharge.
+proc held_leakage {folder cell} {
+    set vdd [dict get [brdyn::spice_folder $folder tt] vdd]
+    set netlist [brdyn::path build extracted $cell.spice]
+    set nodes [lmap port [brdyn::subckt_ports $netlist $cell] {
+        switch -- $port {VDD {string cat vdd} VSS {string cat 0} default {string tolower $port}}
+    }]
+    set lines [list "leakage of $cell held in evaluate" ".include corner.inc" ".include $netlist" \
+        "VDD vdd 0 {vdd}" "VCLK clk 0 PWL(0 0 1n 0 1.05n {vdd})"]
+    foreach pin [dict get [brdyn::char_cell $cell] data] {
+        lappend lines "V$pin [string tolower $pin] 0 0"
+    }
+    lappend lines "X1 [join $nodes { }] $cell" ".control" "set num_threads=1" "echo \"== point leak\"" \
+        "tran 10p 20n" "meas tran supply avg i(vdd) from=10n to=20n" "meas tran clock avg i(vclk) from=10n to=20n" \
+        ".endc" ".end" ""
+    set deck [file join $folder leak.sp]
+    brdyn::write_file $deck [join $lines \n]
+    set block [dict get [brdyn::measure_blocks [brdyn::ngspice $folder $deck]] leak]
+    set watts [expr {-([brdyn::measured $block supply here] + [brdyn::measured $block clock here]) * $vdd}]
+    return [expr {$watts * 1e12}]
+}
+
+# The held state has a metastable operating point beside the held one, which a plain op can find.
+foreach cell {br_dbuf_f1 br_dand2_f1 br_dor2_f1} {
+    test leakage-held-$cell "the built tt Liberty's leakage of $cell held in evaluate is within 10% of a transient average" -body {
+        set state [join [concat [lmap pin [dict get [brdyn::char_cell $cell] data] {string cat ! $pin}] CLK] &]
+        set body [brdyn::liberty_cell [brdyn::read_file [brdyn::library_file tt]] $cell]
+        set table ""
+        foreach group [brdyn::liberty_groups $body leakage_power] {
+            set attributes [brdyn::liberty_attributes [lindex $group 1]]
+            if {[string trim [dict get $attributes when] \"] eq $state} {
+                set table [dict get $attributes value]
+            }
+        }
+        set second [held_leakage [brdyn::fresh_folder test held_$cell] $cell]
+        expr {$table ne "" && abs($table / $second - 1) < 0.1 ? "agrees" : "$state: '$table' against $second pW"}
+    } -result agrees
+}
 
 cleanupTests

@@ -11,14 +11,14 @@ proc built_liberty {corner} {
     return [brdyn::library_file $corner]
 }
 
-proc char_log {corner} {
-    return [file join [brdyn::char_folder br_dand2_f1 $corner] constraints.log]
+proc char_log {corner {cell br_dand2_f1}} {
+    return [file join [brdyn::char_folder $cell $corner] constraints.log]
 }
 
 # Re-simulates a Liberty at a corner in its own folder under build/test.
-proc recheck {name liberty corner} {
+proc recheck {name liberty corner {cell br_dand2_f1}} {
     global repository
-    brdyn::recheck_constraints $liberty br_dand2_f1 $corner [char_log $corner] \
+    brdyn::recheck_constraints $liberty $cell $corner [char_log $corner $cell] \
         [file join $repository build test recheck_${name}_$corner]
 }
 
@@ -186,10 +186,41 @@ test failures-both {failing at the value and working short of it are both named}
 # Each table at its point of largest magnitude must work at its value and fail short of it.
 
 foreach corner {tt ss} {
-    test recheck-built-$corner "every constraint table of the built $corner Liberty holds" -body {
+    test recheck-built-$corner "every constraint table of br_dand2_f1 in the built $corner Liberty holds" -body {
         brdyn::recheck_failures [recheck built [built_liberty $corner] $corner]
     } -result {}
 }
+
+foreach cell {br_dbuf_f1 br_dor2_f1} {
+    set short [string map {br_ {} _f1 {}} $cell]
+    foreach corner {tt ss} {
+        test recheck-built-$short-$corner "every constraint table of $cell in the built $corner Liberty holds" -body {
+            brdyn::recheck_failures [recheck built_$short [built_liberty $corner] $corner $cell]
+        } -result {}
+    }
+}
+
+# EVALUATE STATE
+# The clock arcs and the high phase hold the slowest state that discharges X: every input of an AND,
+# one input of an OR.
+
+proc evaluate_levels {cell bench} {
+    set info [brdyn::constraint_info [brdyn::char_cell $cell] [brdyn::char_grid tt]]
+    if {$bench eq "clock"} {
+        set point [brdyn::clock_point $info 1.2 p 0.0186 1e-15 {rise 1e-10 fall 1e-10 cmax 1e-13}]
+    } else {
+        set point [brdyn::bench_width_high $info 1.2 100e-12 23.25e-12]
+    }
+    return [lmap pin [dict get $info data] {list $pin [dict get $point sources $pin v1]}]
+}
+
+test evaluate-and {br_dand2_f1's clock arcs and high phase hold A and B high} -body {
+    list [evaluate_levels br_dand2_f1 clock] [evaluate_levels br_dand2_f1 width]
+} -result {{{A 1.2} {B 1.2}} {{A 1.2} {B 1.2}}}
+
+test evaluate-or {br_dor2_f1's clock arcs and high phase hold one input high and the other low} -body {
+    list [evaluate_levels br_dor2_f1 clock] [evaluate_levels br_dor2_f1 width]
+} -result {{{A 1.2} {B 0}} {{A 1.2} {B 0}}}
 
 # PLANTED COPIES
 # Each differs from lib_constraints_good.lib in one place, and the good copy must hold, so that the

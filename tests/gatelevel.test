@@ -52,20 +52,27 @@ proc compare_delays {output expected} {
     return [concat $results [lsearch -all -inline -regexp $lines {^(PASS|FAIL)}]]
 }
 
-proc dand2_gates {name verilog liberty_file} {
+# A domino cell's clock and data delays against its testbench, gate_SHORT_tb.v.
+proc domino_gates {name cell pins verilog liberty_file} {
     set liberty [brdyn::read_file $liberty_file]
     set expected [dict create \
-        evaluate [point_delay $liberty br_dand2_f1 CLK rising_edge cell_rise] \
-        precharge [point_delay $liberty br_dand2_f1 CLK falling_edge cell_fall] \
-        {data A} [point_delay $liberty br_dand2_f1 A combinational cell_rise] \
-        {data B} [point_delay $liberty br_dand2_f1 B combinational cell_rise]]
+        evaluate [point_delay $liberty $cell CLK rising_edge cell_rise] \
+        precharge [point_delay $liberty $cell CLK falling_edge cell_fall]]
+    foreach pin $pins {
+        dict set expected "data $pin" [point_delay $liberty $cell $pin combinational cell_rise]
+    }
 
     # equal figures would not show that each clock edge takes its own path
     if {abs([dict get $expected evaluate] - [dict get $expected precharge]) < 0.002} {
         error "evaluate and precharge delays are within 2 ps of each other"
     }
-    set output [simulate_gates $name gate_dand2_tb.v $verilog +evaluate=[dict get $expected evaluate]]
+    set testbench gate_[string map {br_ {} _f1 {}} $cell]_tb.v
+    set output [simulate_gates $name $testbench $verilog +evaluate=[dict get $expected evaluate]]
     return [compare_delays $output $expected]
+}
+
+proc dand2_gates {name verilog liberty_file} {
+    return [domino_gates $name br_dand2_f1 {A B} $verilog $liberty_file]
 }
 
 proc hsinv_gates {name verilog liberty_file} {
@@ -94,6 +101,14 @@ test gate-dand2-untimed {the model without a specify block fails the early check
 
 test gate-dand2-committed {the committed br_dand2_f1 model against the committed tt Liberty} -body {
     dand2_gates dand2_committed $committed_verilog $committed_liberty
+} -result {{evaluate ok} {precharge ok} {data A ok} {data B ok} PASS}
+
+test gate-dbuf-committed {the committed br_dbuf_f1 model against the committed tt Liberty} -body {
+    domino_gates dbuf_committed br_dbuf_f1 A $committed_verilog $committed_liberty
+} -result {{evaluate ok} {precharge ok} {data A ok} PASS}
+
+test gate-dor2-committed {the committed br_dor2_f1 model against the committed tt Liberty} -body {
+    domino_gates dor2_committed br_dor2_f1 {A B} $committed_verilog $committed_liberty
 } -result {{evaluate ok} {precharge ok} {data A ok} {data B ok} PASS}
 
 test gate-hsinv-committed {the committed br_hsinv_1 model against the committed tt Liberty} -body {

@@ -133,24 +133,66 @@ test views-good-domino {views of br_dand2_f1 gives the schematic's 14 gates and 
     list $status $devices $labels
 } -result {0 14 {A B CLK N1 N2 VDD VSS X Y}}
 
-# DRAWING SCRIPT
+test views-good-dbuf {views of br_dbuf_f1 gives the schematic's gates and labels X and N1} -setup {
+    set copy [scratch good_dbuf]
+} -body {
+    lassign [brdyn_in $copy views br_dbuf_f1] status output
+    set log [brdyn::read_file [file join $copy build run views br_dbuf_f1 report.log]]
+    regexp -line {^devices = (\d+)$} $log -> devices
+    regexp -line {^labels = (.*)$} $log -> labels
+    list $status [expr {$devices == [brdyn::schematic_devices br_dbuf_f1]}] $labels
+} -result {0 1 {A CLK N1 VDD VSS X Y}}
 
-test draw-reproduces {draw.tcl writes the committed br_dand2_f1.mag again, line for line} -setup {
+test views-good-dor2 {views of br_dor2_f1 gives the schematic's gates and labels X and N1} -setup {
+    set copy [scratch good_dor2]
+} -body {
+    lassign [brdyn_in $copy views br_dor2_f1] status output
+    set log [brdyn::read_file [file join $copy build run views br_dor2_f1 report.log]]
+    regexp -line {^devices = (\d+)$} $log -> devices
+    regexp -line {^labels = (.*)$} $log -> labels
+    list $status [expr {$devices == [brdyn::schematic_devices br_dor2_f1]}] $labels
+} -result {0 1 {A B CLK N1 VDD VSS X Y}}
+
+# DRAWING SCRIPTS
+
+# The first line that differs, or "same".
+proc first_difference {written committed} {
+    set written [split [brdyn::read_file $written] \n]
+    set committed [split [brdyn::read_file $committed] \n]
+    set count [expr {max([llength $written], [llength $committed])}]
+    for {set line 0} {$line < $count} {incr line} {
+        if {[lindex $written $line] ne [lindex $committed $line]} {
+            return "line [expr {$line + 1}] differs"
+        }
+    }
+    return same
+}
+
+test draw-reproduces {each cell's draw.tcl writes its committed .mag again, line for line} -setup {
     set copy [scratch draw]
     set saved $brdyn::root
     set brdyn::root $copy
     brdyn::template
     set brdyn::root $saved
-    file delete [file join $copy cells br_dand2_f1 br_dand2_f1.mag]
     set folder [file join $copy build draw]
     file mkdir $folder
 } -body {
-    brdyn::with_folder $folder {
-        brdyn::run [file join $folder draw.log] [brdyn::tool magic] -dnull -noconsole \
-            -rcfile [brdyn::pdk_file $brdyn::magicrc] [file join $copy cells br_dand2_f1 draw.tcl]
+    set found {}
+    foreach script [lsort [glob [file join $copy cells * draw.tcl]]] {
+        set cell [file tail [file dirname $script]]
+        set written [file join $copy cells $cell $cell.mag]
+        file delete $written
+        brdyn::with_folder $folder {
+            brdyn::run [file join $folder $cell.log] [brdyn::tool magic] -dnull -noconsole \
+                -rcfile [brdyn::pdk_file $brdyn::magicrc] $script
+        }
+        if {![file exists $written]} {
+            lappend found $cell "no .mag (log build/test/draw/build/draw/$cell.log)"
+            continue
+        }
+        lappend found $cell [first_difference $written [file join $repository cells $cell $cell.mag]]
     }
-    string equal [brdyn::read_file [file join $copy cells br_dand2_f1 br_dand2_f1.mag]] \
-        [brdyn::read_file [file join $repository cells br_dand2_f1 br_dand2_f1.mag]]
-} -result 1
+    set found
+} -result {br_dand2_f1 same br_dbuf_f1 same br_dor2_f1 same}
 
 cleanupTests

@@ -16,6 +16,38 @@ module br_hsinv_1 (A, Y);
 endmodule
 `endcelldefine
 
+// Footed domino buffer whose input may only rise while CLK is high.
+`timescale 1ns/1ps
+`celldefine
+module br_dbuf_f1 (A, CLK, Y);
+  input A;
+  input CLK;
+  output Y;
+
+  reg fell;
+
+  initial fell = 1'b0;
+
+  // A fall in evaluate leaves X part-discharged, so Y is unknown until the next precharge.
+  always @(negedge A)
+    if (CLK === 1'b1)
+      fell = 1'b1;
+
+  always @(CLK)
+    if (CLK !== 1'b1)
+      fell = 1'b0;
+
+  assign Y = fell ? 1'bx : (CLK & A);
+
+  // Delays at input slew 0.216 ns and load 0.004162 pF
+  specify
+    (posedge CLK => (Y : CLK))   = 0.091874;
+    (negedge CLK => (Y : CLK))   = 0.2003;
+    (posedge A => (Y : A))       = 0.10653;
+  endspecify
+endmodule
+`endcelldefine
+
 // Footed domino AND2 whose inputs may only rise while CLK is high.
 `timescale 1ns/1ps
 `celldefine
@@ -46,6 +78,45 @@ module br_dand2_f1 (A, B, CLK, Y);
     (negedge CLK => (Y : CLK))   = 0.20046;
     (posedge A => (Y : A))       = 0.092375;
     (posedge B => (Y : B))       = 0.10528;
+  endspecify
+endmodule
+`endcelldefine
+
+// Footed domino OR2 whose inputs may only rise while CLK is high.
+`timescale 1ns/1ps
+`celldefine
+module br_dor2_f1 (A, B, CLK, Y);
+  input A;
+  input B;
+  input CLK;
+  output Y;
+
+  reg fell;
+
+  initial fell = 1'b0;
+
+  // A fall in evaluate leaves X part-discharged, so Y is unknown until the next precharge. While the
+  // other input is high, X is already discharged through it and Y stays high.
+  always @(negedge A)
+    if (CLK === 1'b1 && B !== 1'b1)
+      fell = 1'b1;
+
+  always @(negedge B)
+    if (CLK === 1'b1 && A !== 1'b1)
+      fell = 1'b1;
+
+  always @(CLK)
+    if (CLK !== 1'b1)
+      fell = 1'b0;
+
+  assign Y = fell ? 1'bx : (CLK & (A | B));
+
+  // Delays at input slew 0.216 ns and load 0.004162 pF
+  specify
+    (posedge CLK => (Y : CLK))   = 0.13023;
+    (negedge CLK => (Y : CLK))   = 0.20738;
+    (posedge A => (Y : A))       = 0.12208;
+    (posedge B => (Y : B))       = 0.12101;
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,30 @@
+// Footed domino OR2 whose inputs may only rise while CLK is high.
+`timescale 1ns/1ps
+`celldefine
+module br_dor2_f1 (A, B, CLK, Y);
+  input A;
+  input B;
+  input CLK;
+  output Y;
+
+  reg fell;
+
+  initial fell = 1'b0;
+
+  // A fall in evaluate leaves X part-discharged, so Y is unknown until the next precharge. While the
+  // other input is high, X is already discharged through it and Y stays high.
+  always @(negedge A)
+    if (CLK === 1'b1 && B !== 1'b1)
+      fell = 1'b1;
+
+  always @(negedge B)
+    if (CLK === 1'b1 && A !== 1'b1)
+      fell = 1'b1;
+
+  always @(CLK)
+    if (CLK !== 1'b1)
+      fell = 1'b0;
+
+  assign Y = fell ? 1'bx : (CLK & (A | B));
+endmodule
+`endcelldefine

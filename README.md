@@ -14,7 +14,9 @@ draw pSD, so the strips come from a template subcell of our own that KLayout wri
 | cell | function | state |
 |---|---|---|
 | br_hsinv_1 | Y = !A, high-skew inverter | drawn and characterised; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
+| br_dbuf_f1 | Y = CLK & A, footed domino buffer that turns a static input into a domino one | sized in its own chain, drawn and characterised with its constraint groups; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
 | br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and characterised with its constraint groups; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
+| br_dor2_f1 | Y = CLK & (A \| B), footed domino OR2 | sized in its own chain, drawn and characterised with its constraint groups; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
 
 The rest of the plan's cells, benches and faults are listed in signoff/pending.
 
@@ -48,16 +50,17 @@ tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed, N 
 A design timed with OpenSTA reads sdc/brdyn.sdc after its clock is created, so that a data fall launched
 on CLK's rise is reported (doc/timing_rules.rst, section SDC).
 
-The sizing sweep of br_dand2_f1 runs apart from brdyn.tcl, from the repository root:
+The sizing sweeps of br_dand2_f1, br_dbuf_f1 and br_dor2_f1 (`-chain dand2`, the default, `dbuf` and `dor2`)
+run apart from brdyn.tcl, from the repository root:
 
 ```
-tclsh benches/chain4_sizing.tcl sweep [-workers N]   # the whole grid at tt and ss, about 10 minutes with 6 workers
-tclsh benches/chain4_sizing.tcl point [CORNER ...]   # the chosen sizes alone
-tclsh benches/chain4_sizing.tcl compare [CORNER ...] # the chosen sizes by .meas and from the waveforms
+tclsh benches/chain4_sizing.tcl sweep [-chain C] [-workers N]   # the whole grid at tt and ss, 4 to 10 minutes with 6 workers
+tclsh benches/chain4_sizing.tcl point [-chain C] [CORNER ...]   # the chosen sizes alone
+tclsh benches/chain4_sizing.tcl compare [-chain C] [CORNER ...] # the chosen sizes by .meas and from the waveforms
 ```
 
-It writes build/chain4/sweep/sweep.csv, one row per point with its figures at each corner and the rule
-it misses. doc/datasheet.rst gives the rules and the result.
+It writes build/chain4/sweep/sweep.csv (build/chain4/C/sweep/sweep.csv for dbuf and dor2), one row per point
+with its figures at each corner and the rule it misses. doc/datasheet.rst gives the rules and the result.
 Every command writes under build/ alone, except `publish`. CI never runs `publish`, so signoff's rebuilt
 check compares the committed LEF, Liberty and Verilog with fresh ones.
 
@@ -65,7 +68,7 @@ check compares the committed LEF, Liberty and Verilog with fresh ones.
 
 | path | holds |
 |---|---|
-| cells/CELL/ | the .mag layout (br_dand2_f1's written by the Magic script draw.tcl beside it), the schematic for LVS (written by hand, never from the layout) and the Verilog behaviour |
+| cells/CELL/ | the .mag layout (a domino cell's written by the Magic generator tcl/draw.tcl, run from the short draw.tcl beside it that holds the cell's sizes, circuit table and ports), the schematic for LVS (written by hand, never from the layout) and the Verilog behaviour |
 | benches/ | SPICE decks and their Tcl drivers |
 | klayout/ | KLayout Python: the template writer and the cell report that `views` checks each GDS with |
 | tcl/ | the Tcl behind brdyn.tcl |
