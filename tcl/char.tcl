@@ -244,6 +244,15 @@ proc brdyn::point_inputs {info} {
     return [concat [dict get $info data] [list [dict get $info clock]]]
 }
 
+# Data inputs of a footed cell at their evaluate state: the evaluate inputs high, the rest low.
+proc brdyn::evaluate_sources {info vdd} {
+    set sources [dict create]
+    foreach pin [dict get $info data] {
+        dict set sources $pin [steady [expr {$pin in [dict get $info evaluate] ? $vdd : 0}]]
+    }
+    return $sources
+}
+
 # Clock arcs of a footed cell: CLK rises with the evaluate inputs high and the rest low, and falls once
 # Y has risen.
 proc brdyn::clock_point {info vdd name slew load settle} {
@@ -254,10 +263,8 @@ proc brdyn::clock_point {info vdd name slew load settle} {
     set fall_window [window $ramp $load [dict get $settle fall] [dict get $settle cmax]]
     set t2 [expr {$t1 + $rise_window}]
     set stop [expr {$t2 + $fall_window}]
-    set sources [dict create $clock [pulse 0 $vdd $t1 $ramp $t2 $ramp]]
-    foreach pin [dict get $info data] {
-        dict set sources $pin [steady [expr {$pin in [dict get $info evaluate] ? $vdd : 0}]]
-    }
+    set sources [evaluate_sources $info $vdd]
+    dict set sources $clock [pulse 0 $vdd $t1 $ramp $t2 $ramp]
     set node [string tolower $clock]
     set measures [concat \
         [edge_measures $vdd rise $node rise rise $t1] \

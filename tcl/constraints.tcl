@@ -112,10 +112,7 @@ proc brdyn::bench_width_high {info vdd value clock_ramp} {
     variable full_pct
     set rise [expr {$bench_start + $clock_ramp / 2.0}]
     set fall [expr {$rise + $value}]
-    set sources [dict create]
-    foreach pin [dict get $info data] {
-        dict set sources $pin [steady [expr {$pin in [dict get $info evaluate] ? $vdd : 0}]]
-    }
+    set sources [evaluate_sources $info $vdd]
     dict set sources [dict get $info clock] [runt_pulse 0 $vdd $rise $clock_ramp $fall $clock_ramp]
     return [dict create sources $sources stop [expr {$fall + $clock_ramp / 2.0}] \
         measures [list [format "meas tran top max v(y) from=0 to=%.6g" $fall]] \
