@@ -43,6 +43,16 @@ Cells
      - 5.76 um, 12 sites
      - sized by the chain4 sweep, drawn and characterised with its constraint groups, drc, abutment, lvs, pex,
        lef, original, logic, liberty and arcs pass
+   * - br_dbuf_f1
+     - Y = CLK & A, footed domino buffer
+     - 3.84 um, 8 sites
+     - sized in its own chain, drawn and characterised with its constraint groups, drc, abutment, lvs, pex,
+       lef, original, logic, liberty and arcs pass
+   * - br_dor2_f1
+     - Y = CLK & (A | B), footed domino OR2
+     - 4.80 um, 10 sites
+     - sized in its own chain, drawn and characterised with its constraint groups, drc, abutment, lvs, pex,
+       lef, original, logic, liberty and arcs pass
 
 Every other cell of the plan is listed as open in signoff/pending until it is drawn.
 
@@ -260,12 +270,14 @@ refuses a cell whose schematic has an inner net without such a label.
 The sizes are the chain4 sweep's chosen point (below). The keeper length is the sweep's shorter
 choice, 0.5 um. The hold and share benches, which are not built yet, must confirm it.
 
-The layout is written by the Magic script cells/br_dand2_f1/draw.tcl, which folds each device into
-fingers of at most 0.96 um (nMOS) and 1.12 um (pMOS). The nMOS row is one diffusion from N1 over A, X,
+The layout is written by the Magic generator tcl/draw.tcl from the SIZES and CIRCUIT tables in
+cells/br_dand2_f1/draw.tcl, whose fingers are at most 0.96 um (nMOS) and 1.12 um (pMOS). The generator
+tries every way to turn the fingers of each row, fewest diffusion breaks first, at the narrowest width
+that holds them, and takes the first arrangement that keeps its spacing rules. The nMOS row is one diffusion from N1 over A, X,
 A, N1, B, N2 and B back to N1, then a second from VSS over the four foot fingers and the output nMOS.
 The pMOS row is one diffusion, in which the keeper shares X with the precharge pMOS and VDD with the
 output pMOS. The keeper has one contact of its own, its gate contact to Y at x 3.97, y 2.81 um. The
-test ``draw-reproduces`` (tests/views.test) runs the script and compares its output with the
+test ``draw-reproduces`` (tests/views.test) runs each cell's script and compares its output with the
 committed .mag.
 
 Beside the kit's AND2, from ``signoff run signoff/brdyn.toml`` of 2026-12-20 (figures
@@ -408,6 +420,420 @@ a little after CLK's 50% point. The low phase is about twice the high phase, bec
 must also charge N1 through A and the slow output nMOS must pull Y under 10% of VDD. At the slowest CLK
 slew (2.507 ns) the widths grow to 80.9 and 289.6 ps at tt. doc/timing_rules.rst gives the benches.
 
+br_dbuf_f1
+----------
+
+Footed domino buffer. It takes a static signal, such as the Q of a kit latch that is transparent while
+CLK is low, and gives a domino one, low through the precharge and rising at most once in evaluate. The
+four parts are those of br_dand2_f1, with A alone above the foot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer, centre
+   * - A
+     - input, may rise but not fall while CLK is high
+     - Metal1, x 0.70
+   * - CLK
+     - clock, precharge while low
+     - Metal1, x 1.18
+   * - Y
+     - output, low in precharge
+     - Metal1, x 2.91
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+A and CLK sit off the 0.48 um grid. At 8 sites the generator found no arrangement with them on it, and
+it takes the narrowest width before the grid. X and N1 (above the foot) carry plain Metal1 labels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - model
+     - W
+     - L
+     - fingers
+   * - XMPRE
+     - precharge
+     - sg13_lv_pmos
+     - 0.90 um
+     - 0.13 um
+     - 1
+   * - XMKEEP
+     - keeper, gate on Y
+     - sg13_lv_pmos
+     - 0.15 um
+     - 0.50 um
+     - 1
+   * - XMA
+     - stack
+     - sg13_lv_nmos
+     - 0.96 um
+     - 0.13 um
+     - 1
+   * - XMFOOT
+     - foot
+     - sg13_lv_nmos
+     - 1.92 um
+     - 0.13 um
+     - 2
+   * - XMPOUT
+     - output pull-up
+     - sg13_lv_pmos
+     - 2.24 um
+     - 0.13 um
+     - 2
+   * - XMNOUT
+     - output pull-down
+     - sg13_lv_nmos
+     - 0.15 um
+     - 0.13 um
+     - 1
+
+The sizes are the chosen point of the br_dbuf_f1 sweep (section Sizing sweeps of br_dbuf_f1 and
+br_dor2_f1). The nMOS row is X, A, N1, then VSS, the two foot fingers around N1, VSS, then the output
+nMOS. The pMOS row is one diffusion as in br_dand2_f1, and the keeper's gate contact to Y is at x 1.99,
+y 2.81 um.
+
+Beside the kit's buffer, from ``signoff run signoff/brdyn.toml`` in the CI run of 2026-12-21 on commit
+a8eb0fb (figures br_dbuf_f1.area_um2 and br_dbuf_f1.wiring_fF) and the kit's LEF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - area
+     - wiring capacitance
+   * - br_dbuf_f1
+     - 3.84 um
+     - 14.515 um2
+     - 2.90 fF
+   * - sg13g2_buf_1
+     - 1.92 um
+     - 7.258 um2
+     - not extracted
+
+The Verilog model gives Y = CLK & A. A fall of A while CLK is high sets Y to X until CLK falls.
+
+At 0.216 ns and 17.3 fF, from ``tclsh brdyn.tcl all`` in the same CI run (build/char/report_tt.txt and
+report_ss.txt). The evaluate and data arcs are set beside the kit buffer's
+rising A to X, and the precharge arc beside its falling A to X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - tt
+     - sg13g2_buf_1, tt
+     - ss
+     - sg13g2_buf_1, ss
+   * - evaluate, CLK rising to Y rising
+     - 112.9 ps
+     - 161.0 ps
+     - 166.3 ps
+     - 232.4 ps
+   * - precharge, CLK falling to Y falling
+     - 305.6 ps
+     - 155.8 ps
+     - 458.0 ps
+     - 226.3 ps
+   * - A rising in evaluate to Y rising
+     - 127.9 ps
+     - 161.0 ps
+     - 179.9 ps
+     - 232.4 ps
+
+The evaluate edge is 30% faster than the kit's buffer, and the precharge twice as slow, for the same
+reason as in br_dand2_f1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - capacitance of CLK, rising / falling
+     - 5.01 / 4.82 fF
+     - 4.79 / 4.60 fF
+   * - capacitance of A, rising / falling
+     - 2.43 / 1.33 fF
+     - 2.36 / 1.32 fF
+   * - leakage, mean of the four states
+     - 177.3 pW
+     - 968.8 pW
+   * - leakage, least state
+     - 139.2 pW (A and CLK low)
+     - 456.9 pW (A and CLK high)
+   * - leakage, greatest state
+     - 207.8 pW (A low, CLK high)
+     - 1265.7 pW (A high, CLK low)
+   * - energy of an evaluate, CLK rising (rise_power)
+     - 6.61 fJ
+     - 5.13 fJ
+   * - energy of a precharge, CLK falling (fall_power)
+     - 12.71 fJ
+     - 10.04 fJ
+   * - energy of A rising in evaluate (rise_power)
+     - 7.62 fJ
+     - 5.95 fJ
+
+Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - tt
+     - ss
+   * - setup_rising, A falling before CLK rises
+     - -25.9 ps
+     - -39.4 ps
+   * - hold_falling, A falling after CLK falls
+     - 0
+     - 0
+   * - setup_falling, A rising before CLK falls
+     - 52.5 ps
+     - 79.8 ps
+   * - min_pulse_width, CLK high
+     - 56.4 ps
+     - 88.6 ps
+   * - min_pulse_width, CLK low
+     - 126.9 ps
+     - 206.3 ps
+
+br_dor2_f1
+----------
+
+Footed domino OR2. A and B are in parallel between X and N1, above one foot, so that either input high
+in evaluate discharges X. The clock arcs and the high-phase width hold A high and B low, because a single
+input is the slower way to discharge X and A is the slower of the two in the extracted cell (tests
+``evaluate-state-dor2-tt`` and ``evaluate-state-dor2-ss``, tests/char.test). Each data arc holds the other
+input low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer, centre
+   * - A
+     - input, may rise but not fall while CLK is high
+     - Metal1, x 0.96
+   * - B
+     - input, may rise but not fall while CLK is high
+     - Metal1, x 1.44
+   * - CLK
+     - clock, precharge while low
+     - Metal1, x 1.92
+   * - Y
+     - output, low in precharge
+     - Metal1, x 4.215
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+Y sits on the output nMOS drain, off the 0.48 um grid. X and N1 (between the inputs and the foot) carry
+plain Metal1 labels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - model
+     - W
+     - L
+     - fingers
+   * - XMPRE
+     - precharge
+     - sg13_lv_pmos
+     - 0.90 um
+     - 0.13 um
+     - 1
+   * - XMKEEP
+     - keeper, gate on Y
+     - sg13_lv_pmos
+     - 0.15 um
+     - 0.50 um
+     - 1
+   * - XMA
+     - stack
+     - sg13_lv_nmos
+     - 0.96 um
+     - 0.13 um
+     - 1
+   * - XMB
+     - stack
+     - sg13_lv_nmos
+     - 0.96 um
+     - 0.13 um
+     - 1
+   * - XMFOOT
+     - foot
+     - sg13_lv_nmos
+     - 0.96 um
+     - 0.13 um
+     - 1
+   * - XMPOUT
+     - output pull-up
+     - sg13_lv_pmos
+     - 2.24 um
+     - 0.13 um
+     - 2
+   * - XMNOUT
+     - output pull-down
+     - sg13_lv_nmos
+     - 0.15 um
+     - 0.13 um
+     - 1
+
+The sizes are the chosen point of the br_dor2_f1 sweep. The nMOS row has four diffusions: X, A, N1, then
+X, B, N1, then VSS, the foot, N1, then VSS and the output nMOS. At 8 and 9 sites the generator refused
+every arrangement it tried, the unbroken row of N1, A, X, B, N1, foot and VSS among them, for Metal1
+spacing between X and Y or for want of room for a pin, so the cell is 10 sites. The keeper's gate contact to Y is at x 2.84, y 2.81 um.
+
+Beside the kit's OR2, from the same signoff run (figures br_dor2_f1.area_um2 and br_dor2_f1.wiring_fF)
+and the kit's LEF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - area
+     - wiring capacitance
+   * - br_dor2_f1
+     - 4.80 um
+     - 18.144 um2
+     - 3.65 fF
+   * - sg13g2_or2_1
+     - 2.40 um
+     - 9.072 um2
+     - not extracted
+
+The Verilog model gives Y = CLK & (A | B). A fall of A or B while CLK is high sets Y to X until CLK falls,
+unless the other input is high, since Y is then high whichever way the falling input goes.
+
+At 0.216 ns and 17.3 fF, from the same ``all`` run. The evaluate and A arcs are set beside the kit OR2's
+rising A to X, the B arc beside its rising B to X, and the precharge arc beside its falling A to X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - tt
+     - sg13g2_or2_1, tt
+     - ss
+     - sg13g2_or2_1, ss
+   * - evaluate, CLK rising to Y rising
+     - 153.2 ps
+     - 176.3 ps
+     - 216.4 ps
+     - 252.3 ps
+   * - precharge, CLK falling to Y falling
+     - 312.6 ps
+     - 200.2 ps
+     - 468.1 ps
+     - 294.4 ps
+   * - A rising in evaluate to Y rising
+     - 145.3 ps
+     - 176.3 ps
+     - 203.8 ps
+     - 252.3 ps
+   * - B rising in evaluate to Y rising
+     - 144.2 ps
+     - 165.4 ps
+     - 202.1 ps
+     - 238.8 ps
+
+The evaluate edge is 13% faster than the kit's OR2 at tt. The single 0.96 um foot in series with one
+0.96 um input is the slowest path of the three cells, which the chain4 sweep of br_dor2_f1 accepted for
+its ratio of 0.653.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - capacitance of CLK, rising / falling
+     - 3.36 / 3.25 fF
+     - 3.23 / 3.11 fF
+   * - capacitance of A, rising / falling
+     - 2.44 / 1.38 fF
+     - 2.38 / 1.36 fF
+   * - capacitance of B, rising / falling
+     - 2.21 / 1.33 fF
+     - 2.14 / 1.31 fF
+   * - leakage, mean of the eight states
+     - 161.7 pW
+     - 875.7 pW
+   * - leakage, least state
+     - 137.3 pW (A, B and CLK low)
+     - 451.3 pW (A and CLK high, B low)
+   * - leakage, greatest state
+     - 201.7 pW (A and B low, CLK high)
+     - 1309.9 pW (A and B low, CLK high)
+   * - energy of an evaluate, CLK rising (rise_power)
+     - 5.96 fJ
+     - 5.15 fJ
+   * - energy of a precharge, CLK falling (fall_power)
+     - 12.93 fJ
+     - 11.20 fJ
+   * - energy of A rising in evaluate (rise_power)
+     - 7.04 fJ
+     - 6.00 fJ
+   * - energy of B rising in evaluate (rise_power)
+     - 7.08 fJ
+     - 6.02 fJ
+
+The state with A and B low and CLK high is X held by the keeper alone. Its operating point also has a
+metastable solution with X near the output inverter's switching point, which a plain ``op`` found at tt
+in a ``tclsh brdyn.tcl all`` of 2026-12-20 and wrote as 6.8 uW. signoff's arcs check refused that
+Liberty against 201.7 pW of its own. Every ``char`` deck of a domino cell therefore sets X high as the operating point's
+starting guess (``.nodeset``), and the tests ``leakage-held-br_dbuf_f1``, ``leakage-held-br_dand2_f1``
+and ``leakage-held-br_dor2_f1`` (tests/char.test) compare the held state in the built tt Liberty with the
+average of a 20 ns transient that starts with a precharge, within 10%.
+
+Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - tt
+     - ss
+   * - setup_rising, A falling before CLK rises
+     - -39.4 ps
+     - -52.9 ps
+   * - setup_rising, B
+     - -39.4 ps
+     - -59.6 ps
+   * - hold_falling, A falling after CLK falls
+     - 0
+     - 0
+   * - hold_falling, B
+     - 12.7 ps
+     - 0
+   * - setup_falling, A rising before CLK falls
+     - 70.7 ps
+     - 97.9 ps
+   * - setup_falling, B
+     - 61.6 ps
+     - 97.9 ps
+   * - min_pulse_width, CLK high
+     - 72.5 ps
+     - 112.8 ps
+   * - min_pulse_width, CLK low
+     - 142.8 ps
+     - 222.1 ps
+
 Characterisation
 ----------------
 
@@ -429,16 +855,17 @@ five loads, spread evenly in log over the kit's range for sg13g2_and2_1 at that 
    * - br_hsinv_1
      - A to Y, negative_unate, rise and fall
      - A rises, and falls once Y has settled
-   * - br_dand2_f1
+   * - br_dbuf_f1, br_dand2_f1, br_dor2_f1
      - evaluate, CLK rising_edge, cell_rise and rise_transition
-     - A and B high, CLK rises
-   * - br_dand2_f1
+     - the evaluate inputs high (A of br_dbuf_f1, A and B of br_dand2_f1, A of br_dor2_f1) and the rest
+       low, CLK rises
+   * - br_dbuf_f1, br_dand2_f1, br_dor2_f1
      - precharge, CLK falling_edge, cell_fall and fall_transition
      - the same transient, CLK falls once Y has settled
-   * - br_dand2_f1
-     - A and B, positive_unate, cell_rise and rise_transition
-     - CLK high with a 50 ps edge, the other input high, the pin rises, then CLK falls and the pin falls
-       in precharge
+   * - br_dbuf_f1, br_dand2_f1, br_dor2_f1
+     - each data input, positive_unate, cell_rise and rise_transition
+     - CLK high with a 50 ps edge, the other input at its side level (high in br_dand2_f1, low in
+       br_dor2_f1), the pin rises, then CLK falls and the pin falls in precharge
 
 Windows are sized to each point. A probe transient per cell and corner times how long Y takes to settle
 within 5% of its rail after the fastest edge into the largest load. A window is then the input ramp, plus
@@ -466,17 +893,17 @@ its pin rises at the setup_falling found at the same point. br_dand2_f1 has 28 p
 2 x 2 data tables and two 2-point width tables), so 224 transients. Its last steps range from 1.5 ps
 (hold_falling at the fastest slews) to 74 ps (setup_falling at the slowest).
 
-In the CI run of 2026-12-20 on commit 2a2d0b3, ``char`` ran 326 transients at tt and 326 at ss, 26 for br_hsinv_1 and 300 for
-br_dand2_f1 at each, every cell with its probe, against the plan's budget of 8,000 for both corners of the
-whole library. Its ngspice sessions took 157.7 s at tt and 165.1 s at ss, summed over the
-cells, which ran two at a time on two cores. The constraint benches, with their 1 ps steps at the fastest
-slews, take about 0.45 s a transient, and the windows of br_dand2_f1's precharge reach 20 ns at 0.3 pF,
-so its arc transients take about 0.3 s each against 0.08 s for br_hsinv_1.
+In the CI run of 2026-12-21 on commit a8eb0fb, ``char`` ran 805 transients at tt
+and 805 at ss: 26 for br_hsinv_1, 179 for br_dbuf_f1 (16 constraint points) and 300 each for br_dand2_f1
+and br_dor2_f1, every cell with its probe. The two corners together, 1,610 transients, are a fifth of
+the plan's budget of 8,000 for the whole library. Its ngspice sessions took 249.8 s at tt and 260.3 s at
+ss, summed over the cells, which ran two at a time on two cores.
 
-signoff's arcs check simulated every delay, slew, capacitance, leakage and energy table again in the
-same run, at one grid point and at each sharp bend, and all 103 of its items passed: delays and slews
-within 5% or 2 ps, pin capacitance, leakage and energy within a factor of 1.35. It notes br_dand2_f1's
-constraints as not simulated, because no allowed input sequence shows them. The project's own test
+The arcs check of ``signoff run signoff/brdyn.toml`` in that run simulated every delay, slew,
+capacitance, leakage and energy table again, at one grid point and at each sharp bend, and all 209 of its
+items passed: delays and slews within 5% or 2 ps, pin capacitance, leakage and energy within a factor of
+1.35. It notes the constraints of br_dbuf_f1, br_dand2_f1 and br_dor2_f1 as not simulated, because no
+allowed input sequence shows them. The project's own test
 re-simulates them instead (doc/timing_rules.rst, section Constraint benches), and ``sweep-setup-falling``
 (tests/sweep.test) checks A's setup_falling at the fastest slews with a 2 ps sweep of its own, which found
 50 ps against the 52.5 ps written.
@@ -594,3 +1021,137 @@ as ``views`` wrote it. On 2026-12-20 the evaluate took 183.7 ps at tt and 293.2 
 and 0.676, and the precharge 165.6 and 265.3 ps, so the drawn cell is a little faster than the wiring
 estimate. The locked rate_eval row is judged by the ``rate`` bench, which is not built yet.
 
+
+Sizing sweeps of br_dbuf_f1 and br_dor2_f1
+------------------------------------------
+
+Each of the other two domino cells of release one was sized in the chain in which it is used, with the
+same deck conventions, rules and choice as the chain4 sweep, by ``tclsh benches/chain4_sizing.tcl sweep
+-chain dbuf -workers 6`` and ``-chain dor2`` on 2026-12-20.
+
+- br_dbuf_f1 turns a latched static signal into a domino one. Its chain (benches/chain4_dbuf.sp) is a
+  kit latch sg13g2_dllrq_1 with GATE_N on CLK, transparent while CLK is low, whose D rises in the first
+  precharge. Its Q drives A of br_dbuf_f1 at the point's sizes, followed by three br_dand2_f1 at their
+  chosen sizes with B tied high. The reference is the static chain of four sg13g2_and2_1.
+- br_dor2_f1 is sized with one input rising, the slower case of an OR. Its chain
+  (benches/chain4_dor2.sp) is four br_dor2_f1, each with A from the stage before and B tied low. The last
+  Y loads one sg13g2_or2_1 input. The reference (benches/chain4_static_or2.sp) is four sg13g2_or2_1 from
+  the kit's layout, B tied low. It took 224.8 ps rising and 361.1 ps falling at tt, and 363.1 and 575.5 ps
+  at ss.
+
+Neither cell has two devices in series above its foot. With the foot on, any input that is on completes
+the path, and with the foot off the precharge pMOS holds X. No input sequence turns part of a path on
+while the path stays off, so the share rule has no event here and the sweeps do not simulate one. The
+foot is swept as 1, 1.5 and 2 times the wider stack device, and X's wiring estimate counts every stack
+device that touches it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - br_dbuf_f1 values
+     - br_dor2_f1 values
+   * - stack, W
+     - 0.74, 0.96, 1.44, 1.92 um
+     - 0.96, 1.44, 1.92 um, A and B apart
+   * - foot, W
+     - 1, 1.5, 2 times the stack
+     - 1, 1.5, 2 times the wider of A and B
+   * - precharge pMOS, W
+     - 0.9, 1.12, 1.5 um
+     - 0.9, 1.12, 1.5 um
+   * - output pMOS, W
+     - 1.12, 2.24, 3.36 um
+     - 1.12, 2.24, 3.36 um
+   * - output nMOS, W
+     - 0.15, 0.26, 0.37 um
+     - 0.15, 0.26, 0.37 um
+   * - keeper, L (W 0.15 um)
+     - 0.5, 1.0 um
+     - 0.5, 1.0 um
+
+The br_dbuf_f1 sweep ran 648 points at tt in 220 s. 418 missed the ratio and 39 the precharge rule (one
+both), and of the 192 run at ss 5 more missed the precharge rule, so 187 met every rule. No point of
+three gates came below 0.767 at tt. The br_dor2_f1 sweep ran 1,458 points at tt and 1,136 at ss in
+366 s. 35 missed the ratio and 287 the precharge rule at tt, and 2 and 11 more at ss, so 1,123 met
+every rule. The best point of each width:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, gates
+     - stack / foot / precharge / output pMOS / output nMOS / keeper L (um)
+     - ratio tt
+     - ratio ss
+     - precharge tt
+   * - br_dbuf_f1, 4
+     - 0.96 / 1.92 / 0.9 / 2.24 / 0.15 / 0.5
+     - 0.709
+     - 0.688
+     - 168.8 ps
+   * - br_dbuf_f1, 5
+     - 1.92 / 1.92 / 0.9 / 2.24 / 0.15 / 0.5
+     - 0.691
+     - 0.669
+     - 174.1 ps
+   * - br_dbuf_f1, 6
+     - 1.92 / 2.88 / 0.9 / 2.24 / 0.15 / 0.5
+     - 0.679
+     - 0.656
+     - 176.9 ps
+   * - br_dor2_f1, 4
+     - 0.96 and 0.96 / 0.96 / 0.9 / 2.24 / 0.15 / 0.5
+     - 0.653
+     - 0.658
+     - 169.7 ps
+   * - br_dor2_f1, 5
+     - 0.96 and 0.96 / 1.92 / 0.9 / 2.24 / 0.15 / 0.5
+     - 0.549
+     - 0.550
+     - 172.8 ps
+   * - br_dor2_f1, 6
+     - 1.92 and 0.96 / 1.92 / 1.12 / 2.24 / 0.15 / 0.5
+     - 0.496
+     - 0.491
+     - 174.8 ps
+
+The first row of each cell was chosen, four fingers in each device row. At those points the schematic
+chains give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - evaluate tt
+     - evaluate ss
+     - ratio tt
+     - ratio ss
+     - precharge tt
+     - precharge ss
+   * - br_dbuf_f1 and three br_dand2_f1
+     - 189.8 ps
+     - 298.5 ps
+     - 0.709
+     - 0.688
+     - 168.8 ps
+     - 267.0 ps
+   * - four br_dor2_f1
+     - 235.9 ps
+     - 378.7 ps
+     - 0.653
+     - 0.658
+     - 169.7 ps
+     - 269.0 ps
+
+In both chains the precharge is set by Y falling through the 0.15 um output nMOS. br_dbuf_f1's own X
+and Y recharge and fall 72.3 and 167.9 ps after CLK falls at tt. Its chain is set mostly by the three
+br_dand2_f1 stages, so its ratio stays just under the 0.72 rule. The br_dor2_f1 chain drives only A.
+At the chosen point A and B are equal, but the best points of six gates and more have A wider than B
+and would be slower through B, which the chain does not measure.
+
+``tclsh benches/chain4_sizing.tcl compare -chain dbuf`` and ``-chain dor2`` ran each chosen point again
+from the waveforms. They agreed to 0.7094 and 0.7093 (tt) and 0.6877 and 0.6877 (ss) in ratio for
+br_dbuf_f1, and to 0.6532 and 0.6532, and 0.6580 and 0.6579 for br_dor2_f1, with the precharge within
+0.2 ps. The tests ``chain4-dbuf-chosen-point`` and ``chain4-dor2-chosen-point`` (tests/chain4.test) make
+the comparison in every CI run, and ``chain4-dbuf-schematic-sizes`` and ``chain4-dor2-schematic-sizes``
+hold the schematics to the chosen points.
