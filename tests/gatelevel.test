@@ -14,7 +14,7 @@ proc simulate_gates {name testbench verilog args} {
     file mkdir $folder
     set binary [file join $folder tb]
     brdyn::run [file join $folder compile.log] [brdyn::tool iverilog] -gspecify -o $binary \
-        [file join $repository tests cases $testbench] $verilog
+        -I [file join $repository tests cases] [file join $repository tests cases $testbench] $verilog
     brdyn::run [file join $folder run.log] [brdyn::tool vvp] $binary {*}$args
     return [string trim [brdyn::read_file [file join $folder run.log]]]
 }

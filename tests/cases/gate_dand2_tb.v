@@ -1,39 +1,14 @@
 // Drives the timed br_dand2_f1 through clean cycles and a fall of A in evaluate.
 `timescale 1ns/1ps
 module gate_dand2_tb;
-  localparam real settle = 2.0;  // past every delay at the specify point
-  localparam real early = 0.005; // how long before the evaluate delay Y must still be low
-
   reg a = 1'b0;
   reg b = 1'b0;
-  reg clk = 1'b0;
-  wire y;
-  real evaluate;                 // CLK rise to Y rise, given as +evaluate=
-  real start;
-  real rose;
-  real fell;
-  integer errors = 0;
+  `include "gate_domino.vh"
 
   br_dand2_f1 dut (.A(a), .B(b), .CLK(clk), .Y(y));
 
-  always @(y)
-    if (y === 1'b1)
-      rose = $realtime;
-    else if (y === 1'b0)
-      fell = $realtime;
-
-  task expect(input value, input [8*40-1:0] what);
-    if (y !== value) begin
-      $display("FAIL %0s: Y = %b at %0.3f ns, expected %b", what, y, $realtime, value);
-      errors = errors + 1;
-    end
-  endtask
-
   initial begin
-    if (!$value$plusargs("evaluate=%f", evaluate) || evaluate <= 2 * early) begin
-      $display("FAIL no evaluate delay above %0.3f ns given", 2 * early);
-      $finish;
-    end
+    read_evaluate;
 
     // clean cycle, inputs rise in precharge
     #settle a = 1'b1; b = 1'b1;
