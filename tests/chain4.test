@@ -287,33 +287,6 @@ proc schematic_sizes {file} {
     return $sizes
 }
 
-test chain4-schematic-sizes {the schematic of br_dand2_f1 carries the chosen point} -body {
-    set point [chain4::point $chain4::chosen]
-    set sizes [schematic_sizes [file join $repository cells br_dand2_f1 br_dand2_f1.spice]]
-    set wanted [dict create \
-        XMPRE [list [dict get $point wpre] 0.13 [dict get $point npre]] \
-        XMKEEP [list 0.15 [dict get $point lkeep] 1] \
-        XMA [list [dict get $point wstack] 0.13 [dict get $point nstack]] \
-        XMB [list [dict get $point wstack] 0.13 [dict get $point nstack]] \
-        XMFOOT [list [dict get $point wfoot] 0.13 [dict get $point nfoot]] \
-        XMPOUT [list [dict get $point wpout] 0.13 [dict get $point npout]] \
-        XMNOUT [list [dict get $point wnout] 0.13 [dict get $point nnout]]]
-    set differences {}
-    dict for {name size} $wanted {
-        if {![dict exists $sizes $name]} {
-            lappend differences "$name missing"
-            continue
-        }
-        foreach want $size have [dict get $sizes $name] {
-            if {abs($want - $have) > 1e-6} {
-                lappend differences "$name $have, not $size"
-                break
-            }
-        }
-    }
-    set differences
-} -result {}
-
 # The devices of a chain's cell schematic that differ from its chosen point, or that the point lacks;
 # stack maps each stack device to its width key.
 proc chosen_differences {chain stack} {
@@ -350,6 +323,10 @@ proc chosen_differences {chain stack} {
     }
     return $differences
 }
+
+test chain4-schematic-sizes {the schematic of br_dand2_f1 carries the chosen point} -body {
+    chosen_differences dand2 {XMA wstack XMB wstack}
+} -result {}
 
 test chain4-dbuf-schematic-sizes {the schematic of br_dbuf_f1 carries the dbuf chain's chosen point} -body {
     chosen_differences dbuf {XMA wstack}
