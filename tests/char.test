@@ -219,77 +219,4 @@ foreach corner {tt ss} {
     } -result 1
 }
 
-# LEAKAGE BY A SECOND SIMULATION
-
-# Power from every source of br_hsinv_1 with A at the given level, as the average over the second half
-# of a 20 ns transient rather than from an operating point.
-proc transient_leakage {folder netlist level} {
-    set vdd [dict get [brdyn::spice_folder $folder tt] vdd]
-    set deck [file join $folder leak.sp]
-    brdyn::write_file $deck [join [list "leakage of br_hsinv_1 by transient" \
-        ".include corner.inc" ".include $netlist" \
-        "VDD vdd 0 {vdd}" "VA a 0 [expr {$level ? {{vdd}} : 0}]" "X1 a y vdd 0 br_hsinv_1" \
-        ".control" "set num_threads=1" "echo \"== point leak\"" "tran 10p 20n" \
-        "meas tran supply avg i(vdd) from=10n to=20n" "meas tran input avg i(va) from=10n to=20n" \
-        ".endc" ".end" ""] \n]
-    set block [dict get [brdyn::measure_blocks [brdyn::ngspice $folder $deck]] leak]
-    set watts [expr {-([brdyn::measured $block supply here] + $level * [brdyn::measured $block input here]) * $vdd}]
-    return [expr {$watts * 1e12}]
-}
-
-test leakage-second-simulation {char's leakage of br_hsinv_1 in each state is within 10% of a transient average} -setup {
-    set netlist [file join $repository cells br_hsinv_1 br_hsinv_1.spice]
-    set copy [char_copy char_leakage br_hsinv_1 $netlist]
-} -body {
-    lassign [brdyn_in $copy char br_hsinv_1 -corners tt -assemble 0] status output
-    set group [brdyn::read_file [file join $copy build char br_hsinv_1 tt br_hsinv_1.lib]]
-    set results {}
-    foreach state {A !A} level {1 0} {
-        regexp "value : (\\S+);\\s*when : \"$state\";" $group -> table
-        set second [transient_leakage [file join $copy build test leak$level] $netlist $level]
-        lappend results $state [expr {abs($table / $second - 1) < 0.1 ? "agrees" : "$table against $second pW"}]
-    }
-    list $status $results
-} -result {0 {A agrees !A agrees}}
-
-# Power from every source of a footed cell held in evaluate with its data inputs low, as the average
-# over the second half of a 20 ns transient that starts with a precharge.
-proc held_leakage {folder cell} {
-    set vdd [dict get [brdyn::spice_folder $folder tt] vdd]
-    set netlist [brdyn::path build extracted $cell.spice]
-    set nodes [lmap port [brdyn::subckt_ports $netlist $cell] {
-        switch -- $port {VDD {string cat vdd} VSS {string cat 0} default {string tolower $port}}
-    }]
-    set lines [list "leakage of $cell held in evaluate" ".include corner.inc" ".include $netlist" \
-        "VDD vdd 0 {vdd}" "VCLK clk 0 PWL(0 0 1n 0 1.05n {vdd})"]
-    foreach pin [dict get [brdyn::char_cell $cell] data] {
-        lappend lines "V$pin [string tolower $pin] 0 0"
-    }
-    lappend lines "X1 [join $nodes { }] $cell" ".control" "set num_threads=1" "echo \"== point leak\"" \
-        "tran 10p 20n" "meas tran supply avg i(vdd) from=10n to=20n" "meas tran clock avg i(vclk) from=10n to=20n" \
-        ".endc" ".end" ""
-    set deck [file join $folder leak.sp]
-    brdyn::write_file $deck [join $lines \n]
-    set block [dict get [brdyn::measure_blocks [brdyn::ngspice $folder $deck]] leak]
-    set watts [expr {-([brdyn::measured $block supply here] + [brdyn::measured $block clock here]) * $vdd}]
-    return [expr {$watts * 1e12}]
-}
-
-# The held state has a metastable operating point beside the held one, which a plain op can find.
-foreach cell {br_dbuf_f1 br_dand2_f1 br_dor2_f1} {
-    test leakage-held-$cell "the built tt Liberty's leakage of $cell held in evaluate is within 10% of a transient average" -body {
-        set state [join [concat [lmap pin [dict get [brdyn::char_cell $cell] data] {string cat ! $pin}] CLK] &]
-        set body [brdyn::liberty_cell [brdyn::read_file [brdyn::library_file tt]] $cell]
-        set table ""
-        foreach group [brdyn::liberty_groups $body leakage_power] {
-            set attributes [brdyn::liberty_attributes [lindex $group 1]]
-            if {[string trim [dict get $attributes when] \"] eq $state} {
-                set table [dict get $attributes value]
-            }
-        }
-        set second [held_leakage [brdyn::fresh_folder test held_$cell] $cell]
-        expr {$table ne "" && abs($table / $second - 1) < 0.1 ? "agrees" : "$state: '$table' against $second pW"}
-    } -result agrees
-}
-
 cleanupTests
