@@ -13,7 +13,7 @@ proc simulate_model {name model {testbench dand2_model_tb.v}} {
     return [string trim [brdyn::read_file [file join $folder run.log]]]
 }
 
-test model-dand2 {br_dand2_f1's model evaluates, precharges and gives X for a fall in evaluate} -body {
+test model-dand2 {br_dand2_f1's model evaluates, precharges, and gives X for a fall in evaluate unless the other input is low} -body {
     simulate_model dand2 [file join $repository cells br_dand2_f1 br_dand2_f1.v]
 } -match glob -result {PASS*}
 
@@ -28,6 +28,14 @@ test model-dand2-no-x {a plain AND model fails the same testbench} -setup {
 } -body {
     simulate_model plain $plain
 } -match glob -result {FAIL A falls: Y = 0, expected x*FAIL B falls: Y = 0, expected x*}
+
+test model-dand2-always-x {a model that gives X for every fall in evaluate fails where the other input is low} -setup {
+    set strict [file join $repository build test strict_dand2.v]
+    brdyn::write_file $strict [string map {{ && B !== 1'b0} {} { && A !== 1'b0} {}} \
+        [brdyn::read_file [file join $repository cells br_dand2_f1 br_dand2_f1.v]]]
+} -body {
+    simulate_model strict_dand2 $strict
+} -match glob -result {FAIL A falls, B low: Y = x, expected 0*}
 
 test model-dbuf {br_dbuf_f1's model evaluates, precharges and gives X for a fall in evaluate} -body {
     simulate_model dbuf [file join $repository cells br_dbuf_f1 br_dbuf_f1.v] dbuf_model_tb.v

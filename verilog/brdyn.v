@@ -61,9 +61,14 @@ module br_dand2_f1 (A, B, CLK, Y);
 
   initial fell = 1'b0;
 
-  // A fall in evaluate leaves X part-discharged, so Y is unknown until the next precharge.
-  always @(negedge A or negedge B)
-    if (CLK === 1'b1)
+  // A fall in evaluate leaves X part-discharged, so Y is unknown until the next precharge. While the
+  // other input is low, the pull-down was never on and Y stays low.
+  always @(negedge A)
+    if (CLK === 1'b1 && B !== 1'b0)
+      fell = 1'b1;
+
+  always @(negedge B)
+    if (CLK === 1'b1 && A !== 1'b0)
       fell = 1'b1;
 
   always @(CLK)

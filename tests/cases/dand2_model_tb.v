@@ -1,4 +1,4 @@
-// Drives br_dand2_f1's model through clean cycles and a fall of A in evaluate.
+// Drives br_dand2_f1's model through clean cycles and falls of A and B in evaluate.
 `timescale 1ns/1ps
 module dand2_model_tb;
   reg a = 1'b0;
@@ -42,16 +42,25 @@ module dand2_model_tb;
     clk = 1'b0;
     #1 expect(1'b0, "next precharge");
 
-    // B falls in evaluate while A is low
+    // B falls in evaluate while A is high
     clk = 1'b1;
     #1 expect(1'b1, "clean evaluate");
-    clk = 1'b0;
-    a = 1'b0;
-    #1 clk = 1'b1;
     b = 1'b0;
     #1 expect(1'bx, "B falls");
     clk = 1'b0;
     #1 expect(1'b0, "precharge clears");
+
+    // A falls in evaluate while B is low, then B rises: the pull-down never conducts
+    b = 1'b0;
+    #1 clk = 1'b1;
+    a = 1'b0;
+    #1 expect(1'b0, "A falls, B low");
+    b = 1'b1;
+    #1 expect(1'b0, "B rises after");
+    a = 1'b1;
+    #1 expect(1'b1, "A rises again");
+    clk = 1'b0;
+    #1 expect(1'b0, "last precharge");
 
     if (errors == 0)
       $display("PASS");
