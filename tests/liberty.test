@@ -238,4 +238,27 @@ test interpolate-under-load {a load just under the first index is refused} -body
     brdyn::liberty_interpolate $table 1.5 0.999 here
 } -returnCodes error -result {here load 0.999 lies outside 1.0 to 2.0}
 
+# PLANTED FAULT
+# The patch is placed by its line number and context, which the CLK falling arcs of every domino cell
+# share, so a Liberty that grows can move it onto another cell.
+
+test fault-precharge-lands {precharge_arc_rise relabels br_dand2_f1's CLK falling arc and nothing else} -setup {
+    set copy [file join $repository build test fault_precharge]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $repository lib] $copy
+    plant $copy precharge_arc_rise.patch
+} -body {
+    set before [brdyn::read_file $committed_liberty]
+    set after [brdyn::read_file [file join $copy lib brdyn_tt_1p20V_25C.lib]]
+    set changed {}
+    foreach cell [brdyn::library_cells] {
+        if {[brdyn::liberty_cell $before $cell] ne [brdyn::liberty_cell $after $cell]} {
+            lappend changed $cell
+        }
+    }
+    catch {brdyn::liberty_table $after br_dand2_f1 Y CLK rising_edge cell_fall} message
+    list $changed $message
+} -result {br_dand2_f1 {Liberty holds arc br_dand2_f1 CLK->Y rising_edge 2 times}}
+
 cleanupTests
