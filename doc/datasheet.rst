@@ -418,7 +418,7 @@ from build/char/br_dand2_f1/CORNER/constraints.log is given beside the written z
 setup_rising is negative because the foot needs part of CLK's edge to turn on, so a data fall may land
 a little after CLK's 50% point. The low phase is about twice the high phase, because the precharge pMOS
 must also charge N1 through A and the slow output nMOS must pull Y under 10% of VDD. At the slowest CLK
-slew (2.507 ns) the widths grow to 80.9 and 289.6 ps at tt. doc/timing_rules.rst gives the benches.
+slew (2.507 ns) the widths grow to 80.9 and 289.6 ps at tt. The Timing model rules give the benches.
 
 br_dbuf_f1
 ----------
@@ -797,9 +797,8 @@ The state with A and B low and CLK high is X held by the keeper alone. Its opera
 metastable solution with X near the output inverter's switching point, which a plain ``op`` found at tt
 in a ``tclsh brdyn.tcl all`` of 2026-12-20 and wrote as 6.8 uW. signoff's arcs check refused that
 Liberty against 201.7 pW of its own. Every ``char`` deck of a domino cell therefore sets X high as the operating point's
-starting guess (``.nodeset``), and the tests ``leakage-held-br_dbuf_f1``, ``leakage-held-br_dand2_f1``
-and ``leakage-held-br_dor2_f1`` (tests/char.test) compare the held state in the built tt Liberty with the
-average of a 20 ns transient that starts with a precharge, within 10%.
+starting guess (``.nodeset``). The second leakage simulation below reaches every state with CLK high
+from a precharge, so it finds the held solution.
 
 Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, from the same run:
 
@@ -875,11 +874,16 @@ have, and at most 20 ps.
 
 Pin capacitance is the charge that the input's source delivers on its rising and on its falling edge,
 over VDD, at 0.216 ns and 1 fF. Leakage is the DC power of every input state from all sources, the
-inputs' gate current included. The test ``leakage-second-simulation`` (tests/char.test) compares both
-states of br_hsinv_1 with the average power over a 10 ns stretch of a transient, within 10%. It stands
-in for signoff's leakage items, which do not hold to their factor at these levels. ``signoff run
-signoff/brdyn.toml --only arcs`` of 2026-12-20, on a copy of commit 6b44921 whose tt Liberty gave
-119.7 pW for br_dand2_f1 in state A&B&CLK, passed that item against 383.4 pW in ngspice. Energy is the charge from VDD over each window times VDD, less the mean
+inputs' gate current included. The tests ``leakage-second-simulation-tt`` and ``-ss``
+(tests/leakage.test) compare every state of every listed cell in the built Liberty with the power of all
+sources averaged over the second half of a 20 us transient, within 10%. Each cell and corner is one
+deck with an instance per state, and a state with CLK high is reached by a precharge and a CLK rise at
+1 ns. The transient is that long because the stack node between A and B of br_dand2_f1 drains through
+the off B device for microseconds with A high and CLK high. With a 20 ns transient the same test gave
+1,164.3 pW for that state at ss, against the Liberty's 1,290.2 pW, and failed. These tests stand in for signoff's leakage items, which do not hold to
+their factor (plan:tool:arcs in signoff/pending). ``signoff run signoff/brdyn.toml --only arcs`` of
+2026-12-21, on a copy of main at c53ed88 whose tt Liberty gave 119.7 pW for br_dand2_f1 in state
+A&B&CLK, passed that item against 383.4 pW in its own ngspice. Energy is the charge from VDD over each window times VDD, less the mean
 leakage over the window and, where Y rises, less the load's C VDD^2.
 
 The Verilog models in verilog/brdyn.v carry specify delays from the tt Liberty at the third slew and the
@@ -904,7 +908,7 @@ capacitance, leakage and energy table again, at one grid point and at each sharp
 items passed: delays and slews within 5% or 2 ps, pin capacitance, leakage and energy within a factor of
 1.35. It notes the constraints of br_dbuf_f1, br_dand2_f1 and br_dor2_f1 as not simulated, because no
 allowed input sequence shows them. The project's own test
-re-simulates them instead (doc/timing_rules.rst, section Constraint benches), and ``sweep-setup-falling``
+re-simulates them instead (Timing model rules, section Constraint benches), and ``sweep-setup-falling``
 (tests/sweep.test) checks A's setup_falling at the fastest slews with a 2 ps sweep of its own, which found
 50 ps against the 52.5 ps written.
 

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan went through one design review before any design work. Every finding below has a failing case,
-a severity, the fix we took or the reason for none, and the test or run that covers it. Figures come from
-schematic-level ngspice runs at assumed sizes unless a row says otherwise. A row whose cover is a later
-step is open, and it stands in signoff/pending until that step exists and passes.
+a severity, the fix we took or the reason for none, and the test or run that covers it. Every figure names
+the test or run of ours that gives it. A figure that none of our runs gives is taken from the plan review
+(Design review of the brdyn plan), mostly from its reviewers' schematic-level ngspice runs at sizes they
+assumed, and is marked as the plan review's estimate with its finding. A row whose cover is a later step
+is open, and it stands in signoff/pending until that step exists and passes.
 
 .. list-table::
    :header-rows: 1
@@ -18,29 +20,34 @@ step is open, and it stands in signoff/pending until that step exists and passes
    * - O1
      - Magic has no pSD layer and grows it from p-diffusion, gates and taps. Beside sg13g2_nand2_1 and sg13g2_fill_1 a
        test cell gave 7 pSD.b markers (notches of 0.06 and 0.26 um against a 0.31 um minimum) in the kit's maximal
-       deck.
+       deck (the plan review's estimate, finding O1).
      - high
      - A template subcell brdyn_tpl_N of our own per width in sites, written by klayout/template.py (KLayout Python)
        with the full-width pSD strips, read into Magic after ``gds readonly true``. NWell is painted in each cell.
-     - CI's ``signoff run signoff/brdyn.toml`` (abutment item rows_3.78um, br_hsinv_1 beside itself and three kit
-       cells, zero pSD.b in the kit's maximal deck), and ``signoff run ... --only drc,abutment`` on the same cell
-       without its template subcell (57 pSD.b, in the template note). The fault no_template
-       (tests/faults/no_template.patch) plants that change in every ``signoff run`` and must fail abutment. ``views``
-       compares every cell's rails, taps, pSD and NWell at both sides with sg13g2_inv_1 (tests/template.test).
+     - CI's ``signoff run signoff/brdyn.toml`` (abutment item rows_3.78um, zero pSD.b in the kit's maximal deck,
+       84 junctions in 13 rows in the CI run of 2026-12-21 on commit c53ed88), and ``signoff run ... --only
+       drc,abutment`` on br_hsinv_1 without its template subcell (57 pSD.b, Row template, section Abutment run).
+       The fault no_template (tests/faults/no_template.patch) plants that change in every ``signoff run`` and must
+       fail abutment, which it did in that run with 100 pSD.b markers. ``views`` compares every cell's
+       rails, taps, pSD and NWell at both sides with sg13g2_inv_1 (tests/template.test).
    * - O2
      - Without a keeper, X stayed at 0.53 to 1.06 V after 100 us at ss (VM 0.58 V) because the off precharge pMOS
-       leaks it up as fast as the off PDN leaks it down. The removed keeper contact passed.
+       leaks it up as fast as the off PDN leaks it down (the plan review's estimate, finding O2). The removed
+       keeper contact passed.
      - high
-     - Taken as B3 (off inputs at 10% of VDD), in place of the 100 nA sink first proposed.
+     - Taken as B3 (off inputs at 10% of VDD, the library's stated input low level), in place of the 100 nA sink
+       that finding O2 proposed.
      - open: the hold bench and the keeper-contact fault
    * - O3
      - With br_hsinv_1 after every stage, the 4-deep evaluate ratio to the kit chain (283 ps at tt) was 1.1 with
-       0.74 um PDN devices and 0.78 at 2 um, while the template fits an nMOS finger of about 0.96 um.
+       0.74 um PDN devices and 0.78 at 2 um, while the template fits an nMOS finger of about 0.96 um (the plan
+       review's estimates, finding O3). In the chain4 sizing sweep of 2026-12-20 the kit chain took 267.6 ps at
+       tt, and the sweep folds nMOS into fingers of at most 0.96 um (``chain4-fingers``, tests/chain4.test).
      - medium
      - The output inverter is sized with the stack in the chain4 study, which must show a schematic ratio of 0.72 or
        less at tt and ss before any domino cell is drawn.
-     - Partly. The chain4 sizing sweep (``tclsh benches/chain4_sizing.tcl sweep -workers 6`` of 2026-12-20, datasheet
-       section Chain4 sizing sweep) chose a point at 0.710 (tt) and 0.688 (ss), and the chain of extracted
+     - Partly. The chain4 sizing sweep (``tclsh benches/chain4_sizing.tcl sweep -workers 6`` of 2026-12-20, brdyn
+       datasheet, section Chain4 sizing sweep) chose a point at 0.710 (tt) and 0.688 (ss), and the chain of extracted
        br_dand2_f1 gave 0.687 and 0.676 (``tclsh benches/chain4_sizing.tcl extracted``). The test
        ``chain4-chosen-point`` (tests/chain4.test) repeats the chosen point at both corners in every CI run against a
        second simulation. Open: ``rate chain4`` and the rate_eval row (brdyn:spec:rate_eval).
@@ -82,51 +89,63 @@ step is open, and it stands in signoff/pending until that step exists and passes
        with no non-rising violation at the mux)
    * - L3
      - With inputs high as CLK falls, X of br_dand2_u1 sat at 0.18 V with 171 uA through the gate. In an f1 to u1 pair
-       at ss, Y fell 238 ps after CLK instead of 112 ps, so an arc from CLK alone is 2.1x early.
+       at ss, Y fell 238 ps after CLK instead of 112 ps, so an arc from CLK alone is 2.1x early (the plan review's
+       estimates, finding L3).
      - high, later cell
      - Data-fall arcs while CLK is low, a CLK-fall arc with inputs low, no inputs-high constraint, signoff vectors in
        domino order with the race state ``?``, and our own f1 to u1 bench within 5% or 2 ps of OpenSTA.
      - open: the footless bench at tt and ss, with a case 10% past the limit that must fail
    * - L4
      - With 1 to 4 um PDN devices and no internal precharge, X of br_dand4_f1 stayed at 0.77 V or more at ss
-       (VM 0.58 V) and 1.07 V at tt. The share row would pass with the precharge device deleted.
+       (VM 0.58 V) and 1.07 V at tt (the plan review's estimates, finding L4). The share row would pass with the
+       precharge device deleted.
      - high, later cell
      - Size br_dand4_f1 for speed, then run the share study with and without the internal precharge before drawing. A
        fault that still escapes is a listed miss with its margins, and no capacitance is added.
      - open: the share bench and br_dand4_f1
    * - L5
-     - As O2. X crossed VM only with one input on and a PDN about 1.8 times the precharge pMOS width.
+     - As O2. X crossed VM only with one input on and a PDN about 1.8 times the precharge pMOS width (the plan
+       review's estimate, finding L5).
      - medium
      - As B3.
      - open: the hold bench and the keeper-contact fault
    * - B1
      - 5 x 5 grids with 8-step bisections need about 29,200 transients for both corners, and characterisation alone 53
-       to 130 minutes on 2 cores. A 100 us hold transient at a 10 ps step did not finish in 10 minutes.
+       to 130 minutes on 2 cores. A 100 us hold transient at a 10 ps step did not finish in 10 minutes (the plan
+       review's estimates, finding B1, whose minutes R6 corrects).
      - high
      - Constraint tables of 2 x 2 with at most 6 steps, windows and steps sized per point, a 10 ns largest step for
        long benches, and 8,000 transients for both corners. Every stage prints its time and transient count.
      - Partly: the CI run of 2026-12-20 on commit 2a2d0b3 under ``taskset -c 0,1`` with an empty HOME ended in
        581 s of stages, and ``char`` of both cells took 326 transients at each corner, 224 of them for
-       br_dand2_f1's constraint tables. Open until the benches and the other cells run in CI (plan:ci:budget).
+       br_dand2_f1's constraint tables. In the CI run of 2026-12-21 on commit a8eb0fb, with br_dbuf_f1 and
+       br_dor2_f1 added, ``char`` took 805 transients at each corner. Open until the benches and the other cells
+       run in CI (plan:ci:budget).
    * - B2
-     - Against the kit chain's 266 ps (tt) and 432 ps (ss) the 4-deep ratio stayed at 0.82 to 0.91 at tt with 1 fF of
-       wiring on X and Y, whatever the stack and foot. br_hsinv_1 switches only 36 mV above sg13g2_inv_1.
+     - Against the kit chain the 4-deep ratio stayed at 0.82 to 0.91 at tt with 1 fF of wiring on X and Y, whatever
+       the stack and foot, and br_hsinv_1 switches only 36 mV above sg13g2_inv_1 (the plan review's estimates,
+       finding B2, with the kit chain at 266 ps at tt and 432 ps at ss). In the chain4 sizing sweep of 2026-12-20
+       the kit chain took 267.6 ps at tt and 434.0 ps at ss, its slower edge (rising) at both corners.
      - high
      - The chain4 study sizes the output inverter (a 2.24 um pMOS gave 0.70 to 0.72 at tt, 0.67 to 0.70 at ss) and the
-       foot (about twice the PDN). br_dand2_f1 grows to about 5 um (sg13g2_and2_1 is 2.40 um).
-     - Partly. In the same sweep no point with br_hsinv_1's 1.12 / 0.37 um output inverter came below 0.812 at tt.
-       The chosen output inverter is 2.24 / 0.15 um and the foot 3.84 um under a 1.92 um stack, and br_dand2_f1 is
-       5.76 um wide. Open: ``rate chain4`` and the rate_eval row at tt and ss (brdyn:spec:rate_eval).
+       foot (about twice the PDN). br_dand2_f1 grows to about 5 um (sg13g2_and2_1 is 2.40 um in the kit's LEF). The
+       ratios, the foot and the 5 um are the plan review's estimates (finding B2).
+     - Partly. In the chain4 sizing sweep of 2026-12-20 no point with br_hsinv_1's 1.12 / 0.37 um output inverter
+       came below 0.812 at tt. The chosen output inverter is 2.24 / 0.15 um and the foot 3.84 um under a 1.92 um
+       stack, and br_dand2_f1 is 5.76 um wide (the SIZE of lef/br_dand2_f1.lef). Open: ``rate chain4`` and the rate_eval row at tt and ss (brdyn:spec:rate_eval).
    * - B3
      - With A = B = 0 at ss and 125 C and no keeper, X settled at 0.87 to 1.07 V at 100 us and at 2 ms. At X = 0.6 V
-       the off 2-stack leaks 38 pA down and the off 0.42 um precharge pMOS 92 pA up.
+       the off 2-stack leaks 38 pA down and the off 0.42 um precharge pMOS 92 pA up (the plan review's estimates,
+       finding B3).
      - high
      - Every PDN-off state, each off input at the stated low level of 10% of VDD (0.108 V at ss). X then crossed VM in
-       1.3 to 3.6 us without a keeper and held 1.080 V with one ('Part 9: Dynamic CMOS', section Keepers).
+       1.3 to 3.6 us without a keeper and held 1.080 V with one ('Part 9: Dynamic CMOS', section Keepers). Both are
+       the plan review's estimates (finding B3).
      - open: the hold bench and the keeper-contact fault, with a tcltest case on a no-keeper netlist fixture
    * - B4
      - In domino order br_dand4_f1 without internal precharge kept a margin of +0.36 to +0.43 V at ss. With B and C
-       high through precharge and A rising the margin was -0.19 to +0.04 V, against +0.50 V with the precharge.
+       high through precharge and A rising the margin was -0.19 to +0.04 V, against +0.50 V with the precharge
+       (the plan review's estimates, finding B4).
      - high
      - Both families of sequences, nodes discharged by a real evaluate in the cycle before (an initial condition fails
        the clean cell too). If the droop without the internal precharge does not cross VM at tt and ss, the miss is
@@ -174,11 +193,11 @@ a later part stands in signoff/pending under its key.
    * - R1
      - setup_rising and hold_falling, measured from the next rise and the last fall, pass a data fall launched by a
        rising-edge flop. With br_dbuf_f1 fed from a kit flop at a 1 ns period, A falls in mid-evaluate, 0.15 ns after
-       CLK rises.
+       CLK rises (the plan review's estimate, finding R1). In ``sta-flop-bare-tt`` (tests/sta.test) the Q of a kit
+       sg13g2_dfrbpq_1 falls 0.172 ns after CLK rises.
      - high
      - A data fall launched on CLK's rising edge is checked against that edge (R7 gives the form).
-     - As R7. An input port launched on CLK's rise is no register and escapes the line (``sta-port-tt`` and
-       ``sta-port-ss``, known misses, plan:sdc:ports).
+     - As R7, with R9 and R11 for ports and other clocks.
    * - R2
      - A constraint judged on Y's final value accepts a point where Y pulses high during evaluate and falls back. That
        pulse fires the next domino stage, which cannot recover before precharge.
@@ -194,12 +213,13 @@ a later part stands in signoff/pending under its key.
      - high
      - min_pulse_width_high and min_pulse_width_low on CLK, and setup_falling with rise_constraint tables on every
        data pin.
-     - ``char`` writes both (doc/timing_rules.rst gives the benches), and ``recheck-built-tt`` and
+     - ``char`` writes both (Timing model rules, section Constraint benches), and ``recheck-built-tt`` and
        ``recheck-built-ss`` re-simulate them. ``sta-pulse-high-*`` and ``sta-pulse-low-*`` (tests/sta.test) show
        OpenSTA reporting a phase set to half the least width.
    * - R4
      - Measured from CLK falling, hold_falling carries the bench's clock width. With CLK high for 2 ns it comes out
-       near -1.95 ns, and at a 0.5 ns high phase it then accepts a pulse on A too short to discharge X.
+       near -1.95 ns (the plan review's estimate, finding R4), and at a 0.5 ns high phase it then accepts a pulse
+       on A too short to discharge X.
      - medium
      - hold_falling is characterised with the input rising at the latest time that still evaluates before CLK falls,
        and no value below zero is written.
@@ -215,20 +235,25 @@ a later part stands in signoff/pending under its key.
      - open: plan:review2:5
    * - R6
      - B1's 53 to 130 minutes do not follow from its counts, the plan counted 66 constraint tables where its pins give
-       62, and at 1 s a transient 8,000 transients take 67 minutes on 2 cores.
+       62, and at 1 s a transient 8,000 transients take 67 minutes on 2 cores (the plan review's estimates, finding
+       R6).
      - medium
-     - The count was redone with R3's groups (about 7,200 transients for both corners), the cost taken from a
-       one-thread timing of windowed transients, and long windows kept to the hold bench. Every CI run prints
-       char's transients and ngspice seconds for each corner.
+     - The count was redone with R3's groups (about 7,200 transients for both corners, the plan review's estimate,
+       finding R6), the cost taken from a one-thread timing of windowed transients, and long windows kept to the
+       hold bench. Every CI run prints char's transients and ngspice seconds for each corner.
      - The CI stage table. In the run of 2026-12-20 on commit 2a2d0b3, ``char`` of br_hsinv_1 and br_dand2_f1 took
        326 transients at each corner, constraint tables included, 157.7 s (tt) and 165.1 s (ss) of ngspice, 652 of
-       the 8,000 for both corners (brdyn datasheet, section Characterisation).
+       the 8,000 for both corners. In the run of 2026-12-21 on commit a8eb0fb, with br_dbuf_f1 and br_dor2_f1
+       added, it took 805 at each corner, 249.8 s and 260.3 s, 1,610 of the 8,000 (brdyn datasheet, section
+       Characterisation).
    * - R7
-     - A kit flop driving A of a domino AND2 passes hold by +0.763 ns in OpenSTA 3.1. No-change groups change nothing,
-       zero-cycle checks either still pass, fail the legal precharge race or empty the pulse-width report.
+     - A kit flop driving A of a domino AND2 passes hold in OpenSTA by +1.172 ns at tt and +1.263 ns at ss without
+       sdc/brdyn.sdc (``sta-flop-bare-tt`` and ``sta-flop-bare-ss``, tests/sta.test). The plan review's estimate
+       (finding R7) was +0.763 ns with the kit's ss Liberty. No-change groups change nothing, zero-cycle checks
+       either still pass, fail the legal precharge race or empty the pulse-width report.
      - high
-     - The library ships ``set_multicycle_path -1 -hold -rise_from [all_registers -rise_clock CLK -edge_triggered]
-       -fall_to`` the domino data pins, in sdc/brdyn.sdc.
+     - The library ships ``set_multicycle_path -1 -hold -end -rise_from`` the registers that launch on the rise
+       of CLK ``-fall_to`` the domino data pins, in sdc/brdyn.sdc (R9 and R11 extend it).
      - tests/sta.test with the built tt and ss Liberty and the kit's: ``sta-flop-*`` reports the flip-flop case and
        ``sta-flop-bare-*`` shows it passing without the file, ``sta-latch-low-*`` passes the latch transparent while
        CLK is low, ``sta-latch-high-*`` reports the one transparent while CLK is high, ``sta-race-*`` meets the
@@ -243,15 +268,22 @@ a later part stands in signoff/pending under its key.
    * - R9
      - An input port whose delay is set from CLK's rise drives domino B directly. R7's line lists only
        registers, so hold reports +1.2 ns MET. Taking the clock as the start reports the port but drops all
-       24 low-phase pulse-width rows of a routed block.
+       24 low-phase pulse-width rows of a routed block (the plan review's estimates, finding R9). The port
+       test had also launched B on CLK's fall, because its harness passed ``-rise {D B}`` as one list item.
      - high
      - The register line stays, the ports the user names in brdyn_rise_ports get the same line with
        ``-from [get_ports ...]``, and every unnamed port that reaches a domino data pin through no register
        is warned of.
-     - open: ``sta-port-tt`` and ``sta-port-ss`` are known misses (plan:sdc:ports)
+     - The harness fix, and tests/sta.test at tt and ss: ``sta-port-*`` reports a port in brdyn_rise_ports,
+       ``sta-port-fall-*`` meets one in brdyn_fall_ports, and ``sta-port-unlisted-*`` shows the warning for
+       ports in neither list, directly and through sg13g2_inv_1, and none for a port that reaches only a kit
+       flop. ``sta-pulse-low-*``, run with a listed port, keeps the low-phase rows of the domino CLK pins and
+       of sg13g2_dllrq_1's GATE_N. With the register line edited to start from the clocks on a scratch copy,
+       ``sta-pulse-low-tt`` and ``sta-pulse-low-ss`` failed.
    * - R10
-     - The budget priced every transient at br_dand2_f1's 14 devices. Cells holding 24 of the 31 data pins
-       extract to an estimated 18 to 28 devices, so 8,000 transients would take about 48 minutes on 2 cores.
+     - The budget priced every transient at br_dand2_f1's 14 extracted devices (``views-good-domino``,
+       tests/views.test). Cells holding 24 of the 31 data pins extract to an estimated 18 to 28 devices, so
+       8,000 transients would take about 48 minutes on 2 cores (the plan review's estimates, finding R10).
      - high
      - Count device time points (under 1.5 x 10^8), spend fewer than 7 transients a constraint point, give
        peak-verdict benches the largest step their edges allow, and time larger cells before drawing them.
@@ -259,14 +291,18 @@ a later part stands in signoff/pending under its key.
    * - R11
      - A generated clock whose rise is CLK's rise, or a port set from a virtual clock, launches a data fall
        into evaluate that R7's line does not reach (+1.172 and +1.200 ns MET). ``-rise_from [all_clocks]``
-       catches both but fails a clock that rises at CLK's fall.
+       catches both but fails a clock that rises at CLK's fall (the plan review's estimates, finding R11).
      - high
      - brdyn_rise_clocks lists the clocks whose rise is the domino clock's, and the SDC file stops on any
-       other clock not listed in brdyn_other_clocks.
-     - open: plan:review2:11
+       other clock not listed in brdyn_other_clocks. The hold move is counted in the domino clock's periods
+       (``-end``), because counted in the launch clock's it moved the check on CLK divided by two a whole
+       CLK period too far (-2.852 ns in place of -0.852 ns at tt, in ``sta-generated-tt``).
+     - tests/sta.test at tt and ss: ``sta-generated-*`` reports the flop on a listed generated clock within
+       0.05 ns of the slack of the flop on CLK, ``sta-generated-unlisted-*`` and ``sta-virtual-unlisted-*``
+       stop with an error, and ``sta-other-*`` meets a flop on SCLK (waveform {1 2}) in brdyn_other_clocks.
    * - R12
-     - br_dand2_f1.mag was written by a 1,000-line Magic script in the cell's folder, where the requirement
-       asks for a hand-drawn layout.
+     - br_dand2_f1.mag was written by a Magic script of 1,001 lines in the cell's folder (cells/br_dand2_f1/draw.tcl
+       at commit 5a86b22), where the requirement asks for a hand-drawn layout.
      - low
      - The layout is our own, drawn by one generator in tcl/draw.tcl from each cell's hand-written SIZES and
        CIRCUIT tables in cells/CELL/draw.tcl, and committed as the source that ``views`` reads.

@@ -78,28 +78,119 @@ only where two bisection steps are less than the value. At the slowest slews the
 SDC
 ---
 
-sdc/brdyn.sdc is read after the clock is created. A data fall launched on CLK's rising edge lands in
-evaluate, yet it passes setup_rising, which is checked against the next rise, and hold_falling, which is
-checked against the previous fall. The file therefore sets
+sdc/brdyn.sdc is read after every clock and input delay of the design is set. A data fall launched on
+the domino clock's rising edge lands in evaluate, yet it passes setup_rising, which is checked against the
+next rise, and hold_falling, which is checked against the previous fall. For each such launch the file
+sets
 
-``set_multicycle_path -1 -hold -rise_from [all_registers -rise_clock CLK -edge_triggered] -fall_to``
-the domino data pins,
+``set_multicycle_path -1 -hold -end -rise_from`` the registers ``-fall_to`` the domino data pins,
 
-with the latches that open on CLK's rise added to the -rise_from list, so that OpenSTA checks such a fall
-against the falling edge of the same cycle and reports it as a hold violation. We use an exception
-because OpenSTA 3.1 reads no-change groups without checking them, and the zero-cycle forms either empty
-its pulse-width report or fail the legal precharge race. Set ``brdyn_clock`` before reading the file when
-the domino clock is not named CLK.
+so that OpenSTA checks the fall against the falling edge of the same cycle and reports it as a hold
+violation. The registers are the edge-triggered ones and the latches that open on the rise of every
+clock in ``brdyn_rise_clocks``. Input ports are no registers, so the ports in ``brdyn_rise_ports`` get the
+same line with ``-from [get_ports ...]``. ``-end`` counts the move in periods of the domino clock, because
+a hold multiplier is otherwise counted in the launch clock's periods and a divided clock would be moved
+two cycles. We use an exception because OpenSTA 3.1 reads no-change groups without checking them, and the
+zero-cycle forms either empty its pulse-width report or fail the legal precharge race. Taking the clocks
+themselves as the start (``-rise_from [get_clocks ...]``) would reach ports and generated clocks at once,
+but OpenSTA then drops every low-phase pulse-width check, on the domino CLK pins and on the kit latches.
 
-An input port whose delay is set from CLK's rise and which drives a domino data pin directly is no
-register, so the line does not reach it. The test ``sta-port-tt`` (tests/sta.test) shows the miss, and
-it stands in tests/known_misses and signoff/pending.
+The design names its clocks and ports before reading the file:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - variable
+     - holds
+     - default
+   * - ``brdyn_clock``
+     - the domino clock
+     - CLK
+   * - ``brdyn_rise_clocks``
+     - the other clocks whose rise is the domino clock's rise, such as CLK divided by a kit flop
+     - none (the domino clock is always taken)
+   * - ``brdyn_other_clocks``
+     - every other clock, such as one that rises at the domino clock's fall
+     - none
+   * - ``brdyn_rise_ports``
+     - input ports launched on the domino clock's rise that reach a domino data pin
+     - none
+   * - ``brdyn_fall_ports``
+     - input ports launched on the fall
+     - none
+
+A clock or port launched on the fall must not get the line, because its legal fall in precharge would
+then be reported. The file therefore stops with an error that names every clock in neither clock list,
+virtual and generated ones included, and prints a warning that names every input port in neither port
+list that reaches a domino data pin through static cells only. That walk follows the nets of a flat
+netlist forward from the port and stops at every register. A name that the design lacks, a port in both
+port lists and the domino clock in ``brdyn_other_clocks`` also stop the file.
+
+tests/sta.test runs OpenSTA with the built Liberty and the kit's at tt and ss on the netlists of
+tests/cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 22 30
+
+   * - case
+     - OpenSTA
+     - test
+   * - kit flip-flop on CLK's rise
+     - hold violated
+     - ``sta-flop-*``
+   * - latch open while CLK is high (sg13g2_dlhq_1)
+     - hold violated
+     - ``sta-latch-high-*``
+   * - flip-flop on HALF, CLK divided by two, in ``brdyn_rise_clocks``
+     - hold violated, within 0.05 ns of the CLK flop's slack
+     - ``sta-generated-*``
+   * - port in ``brdyn_rise_ports``
+     - hold violated
+     - ``sta-port-*``
+   * - one sg13g2_inv_1 between two domino stages
+     - hold violated
+     - ``sta-inverter-*``
+   * - generated or virtual clock in neither clock list
+     - error
+     - ``sta-generated-unlisted-*``, ``sta-virtual-unlisted-*``
+   * - port in neither port list, directly or through sg13g2_inv_1
+     - warning
+     - ``sta-port-unlisted-*``
+   * - precharge race from one domino stage to the next
+     - met
+     - ``sta-race-*``
+   * - latch open while CLK is low (sg13g2_dllrq_1)
+     - met
+     - ``sta-latch-low-*``
+   * - port in ``brdyn_fall_ports``
+     - met
+     - ``sta-port-fall-*``
+   * - flip-flop on SCLK (waveform {1 2}) in ``brdyn_other_clocks``
+     - met
+     - ``sta-other-*``
+   * - sg13g2_inv_1 then br_hsinv_1 between two domino stages
+     - met
+     - ``sta-inverter-pair-*``
+   * - high or low phase set to half its least width
+     - violated on every domino CLK pin, and on sg13g2_dllrq_1's GATE_N in the low phase
+     - ``sta-pulse-high-*``, ``sta-pulse-low-*``
+   * - ``brdyn_clock`` set to another clock name, flip-flop case
+     - hold violated
+     - ``sta-clock-named-*``
+
+Every legal case reads the file without a warning (``sta-clean-*``). Without the file the flip-flop case
+passes hold by +1.172 ns at tt and +1.263 ns at ss (``sta-flop-bare-*``).
 
 Verilog
 -------
 
 - Y follows the function while the inputs are monotonic. An input that falls while CLK is high and could
-  change Y drives Y to X until the next precharge.
+  change Y drives Y to X until the next precharge. A fall can change Y while the function is true, so
+  in an AND a fall while another input is low leaves Y low, and in an OR a fall while another input is
+  high leaves Y high. ``model-dand2`` and ``model-dor2`` (tests/verilog.test) hold both cases, and
+  ``model-dand2-always-x`` and ``model-dor2-always-x`` show that a model giving X on every fall fails.
 - In a footless (``_u``) model Y falls only when CLK is low and the pull-down no longer conducts. If CLK
   rises first, Y goes to X. A test drives a chain with too short a precharge.
 - The specify block is written from the tt Liberty at one stated table point per arc.

@@ -7,16 +7,16 @@ during evaluate. The circuits follow 'Part 9: Dynamic CMOS' (Yngvar Berg).
 
 Each cell is drawn in Magic on the kit's template, taken from sg13g2_inv_1: height 3.78 um on CoreSite,
 Metal1 rails, a substrate and a well tap in every cell, and full-width NWell and pSD strips. Magic cannot
-draw pSD, so the strips come from a template subcell of our own that KLayout writes (doc/template.rst).
+draw pSD, so the strips come from a template subcell of our own that KLayout writes (Row template).
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| br_hsinv_1 | Y = !A, high-skew inverter | drawn and characterised; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
-| br_dbuf_f1 | Y = CLK & A, footed domino buffer that turns a static input into a domino one | sized in its own chain, drawn and characterised with its constraint groups; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
-| br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and characterised with its constraint groups; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
-| br_dor2_f1 | Y = CLK & (A \| B), footed domino OR2 | sized in its own chain, drawn and characterised with its constraint groups; signed off for drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
+| br_hsinv_1 | Y = !A, high-skew inverter | drawn and characterised; passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks |
+| br_dbuf_f1 | Y = CLK & A, footed domino buffer that turns a static input into a domino one | sized in its own chain, drawn and characterised with its constraint groups; passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks |
+| br_dand2_f1 | Y = CLK & A & B, footed domino AND2 | sized by the chain4 sweep, drawn and characterised with its constraint groups; passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks |
+| br_dor2_f1 | Y = CLK & (A \| B), footed domino OR2 | sized in its own chain, drawn and characterised with its constraint groups; passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty and arcs checks |
 
 The rest of the plan's cells, benches and faults are listed in signoff/pending.
 
@@ -47,8 +47,10 @@ tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed, N 
 
 `share`, `hold`, `rate`, `effort` and `block` are not built yet and are refused as unknown.
 
-A design timed with OpenSTA reads sdc/brdyn.sdc after its clock is created, so that a data fall launched
-on CLK's rise is reported (doc/timing_rules.rst, section SDC).
+A design timed with OpenSTA reads sdc/brdyn.sdc after its clocks and input delays are set, so that a data
+fall launched on CLK's rise is reported. The design first lists its clocks in `brdyn_rise_clocks` or
+`brdyn_other_clocks` and the input ports that reach a domino data pin in `brdyn_rise_ports` or
+`brdyn_fall_ports` (Timing model rules, section SDC).
 
 The sizing sweeps of br_dand2_f1, br_dbuf_f1 and br_dor2_f1 (`-chain dand2`, the default, `dbuf` and `dor2`)
 run apart from brdyn.tcl, from the repository root:
@@ -60,7 +62,7 @@ tclsh benches/chain4_sizing.tcl compare [-chain C] [CORNER ...] # the chosen siz
 ```
 
 It writes build/chain4/sweep/sweep.csv (build/chain4/C/sweep/sweep.csv for dbuf and dor2), one row per point
-with its figures at each corner and the rule it misses. doc/datasheet.rst gives the rules and the result.
+with its figures at each corner and the rule it misses. The brdyn datasheet, section Chain4 sizing sweep, gives the rules and the result.
 Every command writes under build/ alone, except `publish`. CI never runs `publish`, so signoff's rebuilt
 check compares the committed LEF, Liberty and Verilog with fresh ones.
 
@@ -74,7 +76,7 @@ check compares the committed LEF, Liberty and Verilog with fresh ones.
 | tcl/ | the Tcl behind brdyn.tcl |
 | lef/ | LEF abstracts, committed by `publish` |
 | lib/, verilog/ | Liberty of each corner and the Verilog models with specify delays, written by `char` and committed by `publish` |
-| sdc/ | brdyn.sdc, the exception that OpenSTA needs for a data fall launched on CLK's rise (doc/timing_rules.rst) |
+| sdc/ | brdyn.sdc, the exceptions that OpenSTA needs for a data fall launched on CLK's rise (Timing model rules, section SDC) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files, with cases/ written here and fixtures/ from elsewhere |
 | doc/ | datasheet, row template, design review and timing model rules |
