@@ -7,7 +7,7 @@ proc simulate_model {name model {testbench dand2_model_tb.v}} {
     file delete -force $folder
     file mkdir $folder
     set binary [file join $folder tb]
-    brdyn::run [file join $folder compile.log] [brdyn::tool iverilog] -o $binary \
+    brdyn::run [file join $folder compile.log] [brdyn::tool iverilog] -o $binary -I [file join $repository tests cases] \
         [file join $repository tests cases $testbench] $model
     brdyn::run [file join $folder run.log] [brdyn::tool vvp] $binary
     return [string trim [brdyn::read_file [file join $folder run.log]]]

@@ -3,18 +3,9 @@
 module dand2_model_tb;
   reg a = 1'b0;
   reg b = 1'b0;
-  reg clk = 1'b0;
-  wire y;
-  integer errors = 0;
+  `include "model_check.vh"
 
   br_dand2_f1 dut (.A(a), .B(b), .CLK(clk), .Y(y));
-
-  task expect(input value, input [8*24-1:0] what);
-    if (y !== value) begin
-      $display("FAIL %0s: Y = %b, expected %b", what, y, value);
-      errors = errors + 1;
-    end
-  endtask
 
   initial begin
     // clean cycle: inputs rise in precharge
@@ -62,8 +53,6 @@ module dand2_model_tb;
     clk = 1'b0;
     #1 expect(1'b0, "last precharge");
 
-    if (errors == 0)
-      $display("PASS");
-    $finish;
+    finish;
   end
 endmodule

@@ -2,18 +2,9 @@
 `timescale 1ns/1ps
 module dbuf_model_tb;
   reg a = 1'b0;
-  reg clk = 1'b0;
-  wire y;
-  integer errors = 0;
+  `include "model_check.vh"
 
   br_dbuf_f1 dut (.A(a), .CLK(clk), .Y(y));
-
-  task expect(input value, input [8*24-1:0] what);
-    if (y !== value) begin
-      $display("FAIL %0s: Y = %b, expected %b", what, y, value);
-      errors = errors + 1;
-    end
-  endtask
 
   initial begin
     // clean cycle: A rises in precharge
@@ -45,8 +36,6 @@ module dbuf_model_tb;
     clk = 1'b1;
     #1 expect(1'b0, "evaluate, A low");
 
-    if (errors == 0)
-      $display("PASS");
-    $finish;
+    finish;
   end
 endmodule
