@@ -3,7 +3,10 @@ brdyn datasheet
 
 brdyn is a library of footed and footless domino cells for IHP SG13G2 at 1.2 V. The cells sit in the
 rows of sg13g2_stdcell, abut its cells on the same template and are placed and routed like them. All
-devices are sg13_lv_nmos and sg13_lv_pmos. The library is signed off at two corners.
+devices are sg13_lv_nmos and sg13_lv_pmos. The library is characterised at two corners and is not signed
+off yet. In the CI run of 2026-12-21 on commit 5f5afde, ``signoff run signoff/brdyn.toml`` ended SIGNOFF
+OPEN: its lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults checks
+passed, and routed and spec stayed open, as signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -901,7 +904,9 @@ In the CI run of 2026-12-21 on commit a8eb0fb, ``char`` ran 805 transients at tt
 and 805 at ss: 26 for br_hsinv_1, 179 for br_dbuf_f1 (16 constraint points) and 300 each for br_dand2_f1
 and br_dor2_f1, every cell with its probe. The two corners together, 1,610 transients, are a fifth of
 the plan's budget of 8,000 for the whole library. Its ngspice sessions took 249.8 s at tt and 260.3 s at
-ss, summed over the cells, which ran two at a time on two cores.
+ss, summed over the cells, which ran two at a time on two cores. In the CI run of 2026-12-21 on commit
+5f5afde the counts were the same, and the test stage ran 251 transients of its own, among them the leakage stand-in's eight, one for each
+cell and corner.
 
 The arcs check of ``signoff run signoff/brdyn.toml`` in that run simulated every delay, slew,
 capacitance, leakage and energy table again, at one grid point and at each sharp bend, and all 209 of its

@@ -163,8 +163,10 @@ is open, and it stands in signoff/pending until that step exists and passes.
      - low
      - The planted fault precharge_arc_rise names liberty as the check that must fail.
      - The fault precharge_arc_rise (tests/faults/precharge_arc_rise.patch) in every ``signoff run``. In the CI
-       run of 2026-12-20 on commit 13e875d it was caught by liberty item br_dand2_f1/tt/senses ("CLK-Y is rising_edge, and by the
-       function Y falls as CLK falls").
+       run of 2026-12-21 on commit 5f5afde it was caught by liberty item br_dand2_f1/tt/senses ("CLK-Y is
+       rising_edge, and by the function Y falls as CLK falls"). Once br_dbuf_f1 came first in the Liberty,
+       the patch landed on its arc instead, so ``fault-precharge-lands`` (tests/liberty.test) holds it on
+       br_dand2_f1's.
    * - F1
      - The precharge arc of br_dand2_f1 is written with timing_type rising_edge in the tt Liberty, so an STA tool
        times Y's fall from CLK's rise.
