@@ -124,7 +124,8 @@ A clock or port launched on the fall must not get the line, because its legal fa
 then be reported. The file therefore stops with an error that names every clock in neither clock list,
 virtual and generated ones included, and prints a warning that names every input port in neither port
 list that reaches a domino data pin through static cells only. That walk follows the nets of a flat
-netlist forward from the port and stops at every register. A name that the design lacks, a port in both
+netlist forward from the port and stops at every register. It cannot enter a module, so a hierarchical
+instance on its way stops the file with an error. A name that the design lacks, a port in both
 port lists and the domino clock in ``brdyn_other_clocks`` also stop the file.
 
 tests/sta.test runs OpenSTA with the built Liberty and the kit's at tt and ss on the netlists of

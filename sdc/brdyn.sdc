@@ -80,7 +80,7 @@ proc brdyn_sdc::reaches_data {port data_pins registers} {
             set cell [get_cells -of_objects $pin]
             set cell_name [get_full_name $cell]
             if {[get_property $cell is_hierarchical]} {
-                error "brdyn.sdc walks a flat netlist, and $cell_name is hierarchical"
+                error "the walk from port [get_full_name $port] needs a flat netlist, and $cell_name is hierarchical"
             }
             if {[dict exists $seen $cell_name] || [dict exists $registers $cell_name]} {
                 continue

@@ -385,4 +385,9 @@ test sta-setting-other-domino {brdyn.sdc stops when the domino clock is listed a
     sta_error other_domino tt sta_flop -settings {brdyn_other_clocks CLK}
 } -result {the domino clock CLK is in brdyn_other_clocks}
 
+# A port in neither list is walked, and the walk cannot enter a module.
+test sta-setting-hierarchical {brdyn.sdc stops where its port walk meets a hierarchical instance} -body {
+    sta_error hierarchical tt sta_hier -settings {brdyn_rise_ports D brdyn_fall_ports {}}
+} -result {the walk from port B needs a flat netlist, and stage is hierarchical}
+
 cleanupTests
