@@ -23,7 +23,9 @@ proc leakage::by_pin {first second} {
     return [string compare [string trimleft $first !] [string trimleft $second !]]
 }
 
-# Every combination of the inputs as a list of {name levels}, levels being pin -> 0 or 1.
+# Every combination of the inputs as a list of {name levels}, levels being pin -> 0 or 1. The states are
+# counted here from the netlist's ports, not taken from char's brdyn::leakage_states, so that a state
+# char leaves out shows as missing from the Liberty.
 proc leakage::cell_states {inputs} {
     set states {}
     for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
