@@ -36,18 +36,28 @@ Every constraint bench loads Y with the grid's smallest load (1 fF), so the figu
 the load's share stays in the delay arcs, where the STA tool adds it. The data inputs that are not under
 test are held where the pin under test decides Y: high in br_dand2_f1 and low in br_dor2_f1.
 
+Every bench starts from a real previous cycle, never from the DC operating point with CLK low (finding
+R13 of the design review). It starts with CLK high and every data input high, where an evaluate with
+the whole pull-down on ends, with X and the stack discharged. CLK then falls for a precharge and rises
+for the evaluate under test. In every bench but the low phase's own, the precharge is the cell's least
+low width: the low-phase figure that the same run found at the bench's CLK slew. Data may not rise
+while CLK is low, so every input stays high through the precharge. An input that is low in the
+evaluate under test falls as late as it can, its fall ending as CLK starts to rise. A precharge
+narrower than the clock ramp is a runt, and CLK starts to rise where its two edges meet. The low phase
+is searched first, then setup_rising, setup_falling and the high phase together, then hold_falling.
+
 .. list-table::
    :header-rows: 1
 
    * - group
-     - bench
+     - bench, after the previous cycle
      - the cell passes when
    * - setup_rising
-     - CLK low and the pin high, then the pin falls and CLK rises
-     - Y stays at or under 10% of VDD until 1 ns after the later edge
+     - the pin high through the precharge, then it falls and CLK rises
+     - Y stays at or under 10% of VDD from CLK's rise until 1 ns after the later edge
    * - setup_falling
-     - CLK high, the pin rises, CLK falls
-     - Y reaches 90% of VDD before CLK's fall crosses 50%
+     - the pin low at CLK's rise, then it rises and CLK falls
+     - Y reaches 90% of VDD between CLK's rise and its fall, both at 50%
    * - hold_falling
      - as setup_falling with the pin rising at the setup_falling found, and the pin falling again
      - as setup_falling
@@ -56,16 +66,28 @@ test are held where the pin under test decides Y: high in br_dand2_f1 and low in
        for the width
      - as setup_falling
    * - min_pulse_width, low
-     - an evaluate with the input next to the foot high (B of br_dand2_f1, A of the others) and the
-       other inputs held as in the setup benches, then that input falls and CLK is low for the width
-     - Y stays at or under 10% of VDD from CLK's rise until 1 ns later
+     - CLK low for the width, as one part for each data input and each of five shares of the low
+       phase (0, 1/4, 1/2, 3/4, 1): that input falls with its fall ending at that share of the way from
+       CLK's fall to the start of its rise, the other inputs as in the setup benches
+     - in every part, Y stays at or under 10% of VDD from CLK's rise until 1 ns later. Where every input
+       falls at the end, X also passes 90% of VDD between CLK's fall and the start of the inputs' fall,
+       while the whole pull-down is still on
+
+Where an input falls in the precharge moves Y's level at the next rise, and a fall some way into the
+phase can leave Y higher than one at its end, so the low phase is judged at five places of the fall.
+The bound on X is the plan's own wording of the low phase. With the inputs high while CLK is low, the
+foot is the only device that holds the precharge off the pull-down, so at a slow CLK slew the phase must
+last until CLK is well below the foot's threshold. Without the bound, a least low width at the slowest
+CLK slew was a runt that left X low with the inputs high, and every bench after it judged a cell that
+had not precharged. The design review (finding R13) gives the figures.
 
 A pulse narrower than its edges is cut where its rising and falling ramps meet, so a short width is a
-runt, as it would be on a wire.
+runt, as it would be on a wire. Y is judged from CLK's rise at 50%; before it, Y still falls from the
+previous cycle, in the same way in every bench of a search.
 
-The widths are judged on Y, not on X reaching 10% and 90% of VDD as the plan words them, so that a width
-short of the stated one shows as a wrong Y in the re-simulation. Y under 10% of VDD needs X high enough to
-turn the 2.24 um output pMOS off, and Y at 90% needs X well under the inverter's switching point.
+The high phase is judged on Y, not on X falling under 10% of VDD as the plan words it, so that a width
+short of the stated one shows as a wrong Y in the re-simulation. Y at 90% of VDD needs X well under the
+inverter's switching point.
 
 The tests ``recheck-built-tt`` and ``recheck-built-ss`` (tests/constraints.test) simulate every table
 again at its point of largest magnitude. The cell must pass at the stated value and fail short of it by

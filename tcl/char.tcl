@@ -2,13 +2,12 @@ namespace eval brdyn {
     # CELLS
     # kind static: one input, inverting. kind footed: a clocked domino gate whose data arcs are taken
     # with the other data inputs at their side level. evaluate lists the inputs held high for the clock
-    # arcs and the high phase, the slowest state that discharges X; bottom is the input that falls
-    # first in the low-phase bench.
+    # arcs and the high phase, the slowest state that discharges X.
     variable char_cells {
         br_hsinv_1  {kind static function "!A" inputs {A} output Y}
-        br_dbuf_f1  {kind footed function "CLK&A" clock CLK data {A} side 1 evaluate {A} bottom A output Y}
-        br_dand2_f1 {kind footed function "CLK&A&B" clock CLK data {A B} side 1 evaluate {A B} bottom B output Y}
-        br_dor2_f1  {kind footed function "CLK&(A|B)" clock CLK data {A B} side 0 evaluate {A} bottom A output Y}
+        br_dbuf_f1  {kind footed function "CLK&A" clock CLK data {A} side 1 evaluate {A} output Y}
+        br_dand2_f1 {kind footed function "CLK&A&B" clock CLK data {A B} side 1 evaluate {A B} output Y}
+        br_dor2_f1  {kind footed function "CLK&(A|B)" clock CLK data {A B} side 0 evaluate {A} output Y}
     }
 
     # GRID
@@ -161,13 +160,16 @@ proc brdyn::char_grid {corner} {
 
 # SOURCES
 
-# An input as a PWL of two edges: level v0, an edge at t1 of full ramp r1 to v1, an edge at t2 of r2 to v2.
+# An input as a PWL of three edges: level v0, then an edge at t1 of full ramp r1 to v1, at t2 of r2 to
+# v2 and at t3 of r3 to v3. Edges a source does not use keep its level, a second apart.
 proc brdyn::steady {level} {
-    return [dict create v0 $level v1 $level v2 $level t1 1e-9 r1 1e-12 t2 2e-9 r2 1e-12]
+    return [dict create v0 $level v1 $level v2 $level v3 $level t1 1e-9 r1 1e-12 t2 2e-9 r2 1e-12 \
+        t3 3e-9 r3 1e-12]
 }
 
 proc brdyn::pulse {from to t1 r1 t2 r2} {
-    return [dict create v0 $from v1 $to v2 $from t1 $t1 r1 $r1 t2 $t2 r2 $r2]
+    return [dict create v0 $from v1 $to v2 $from v3 $from t1 $t1 r1 $r1 t2 $t2 r2 $r2 \
+        t3 [expr {$t2 + $r2 + 1.0}] r3 1e-12]
 }
 
 # A straight ramp whose 20-80% time is the slew, as the Liberty header states.
@@ -179,7 +181,7 @@ proc brdyn::ramp {slew_ns} {
 
 proc brdyn::source_params {pin source} {
     set node [string tolower $pin]
-    return [lmap key {v0 v1 v2 t1 r1 t2 r2} {
+    return [lmap key {v0 v1 v2 v3 t1 r1 t2 r2 t3 r3} {
         format "${node}_$key=%.6g" [dict get $source $key]
     }]
 }
@@ -393,13 +395,13 @@ proc brdyn::char_deck {cell info netlist vdd} {
         }
     }]
     set lines [list "char $cell" ".include corner.inc" ".include [list $netlist]" ""]
-    lappend lines "* SOURCES, two edges each; every point sets them with alterparam"
+    lappend lines "* SOURCES, three edges each; every point sets them with alterparam"
     lappend lines ".param cload=1f"
     foreach pin [point_inputs $info] {
         set node [string tolower $pin]
         lappend lines ".param [join [source_params $pin [steady 0]] { }]"
-        lappend lines [format "V%s %s 0 PWL(0 {%s_v0} {%s_t1} {%s_v0} {%s_t1+%s_r1} {%s_v1} {%s_t2} {%s_v1} {%s_t2+%s_r2} {%s_v2})" \
-            $node $node {*}[lrepeat 11 $node]]
+        lappend lines [format "V%s %s 0 PWL(0 {%s_v0} {%s_t1} {%s_v0} {%s_t1+%s_r1} {%s_v1} {%s_t2} {%s_v1} {%s_t2+%s_r2} {%s_v2} {%s_t3} {%s_v2} {%s_t3+%s_r3} {%s_v3})" \
+            $node $node {*}[lrepeat 16 $node]]
     }
     lappend lines "VDD vdd 0 {vdd}" "" "* CELL" "XDUT [join $nodes { }] $cell" "CL y 0 {cload}"
     if {[dict get $info kind] eq "footed"} {

@@ -12,6 +12,12 @@ namespace eval brdyn {
     variable watch_window 1e-9
     variable bench_start 100e-12
 
+    # An input may fall anywhere in a precharge, and where it falls moves Y's level at CLK's next rise.
+    # The latest fall is not always the worst: in br_dor2_f1 at ss a fall a quarter of the way in leaves
+    # Y higher (test low-shares-dor2-ss). The low phase's bench lets each input fall with its fall ending
+    # at these shares of the precharge.
+    variable low_fall_shares {0 0.25 0.5 0.75 1}
+
     # Bracket of each kind, in s: the end that must fail and the end that must pass, as shares of the
     # data ramp, the clock ramp and the setup_falling found, plus a margin. A slow edge acts near its
     # threshold rather than at 50%, so a quarter of each ramp covers it. The ends are simulated before
@@ -27,126 +33,260 @@ namespace eval brdyn {
 }
 
 # SOURCES
+# An edge train is a list of edges {crossing ramp}, alternately from the first level to the second and
+# back, each a straight ramp of its own full length whose 50% point is its crossing.
 
-# A pulse whose first edge crosses 50% at first and second edge at second, each a straight ramp of its
-# own full length. Edges that overlap are cut where they meet, so a pulse narrower than its ramps is a
-# runt, as a real narrow pulse would be.
-proc brdyn::runt_pulse {from to first first_ramp second second_ramp} {
-    set start [expr {$first - $first_ramp / 2.0}]
-    set end [expr {$second + $second_ramp / 2.0}]
-    set top [expr {$first + $first_ramp / 2.0}]
-    set drop [expr {$second - $second_ramp / 2.0}]
-    if {$top <= $drop} {
-        return [pulse $from $to $start $first_ramp $drop $second_ramp]
+# How far along edge k's line from the first level to the second the train is at time t.
+proc brdyn::train_share {edges k t} {
+    lassign [lindex $edges $k] crossing ramp
+    return [expr {0.5 + ($k % 2 ? -1 : 1) * ($t - $crossing) / $ramp}]
+}
+
+# Where edges k and k + 1 meet, as {time height}: the height of the pulse between them, 1 for a whole
+# pulse and 0 or less for a pulse that is gone.
+proc brdyn::train_meet {edges k} {
+    lassign [lindex $edges $k] c1 r1
+    lassign [lindex $edges [expr {$k + 1}]] c2 r2
+    set time [expr {($c1 * $r2 + $c2 * $r1) / ($r1 + $r2)}]
+    set share [train_share $edges $k $time]
+    return [list $time [expr {$k % 2 ? 1.0 - $share : $share}]]
+}
+
+# A source of up to three edges between levels from and to. Edges that overlap are cut where they meet,
+# so a pulse narrower than its ramps is a runt, as a real narrow pulse would be, and a pulse the cut
+# leaves no height is gone with both its edges.
+proc brdyn::edge_train {from to crossings ramps} {
+    set count [llength $crossings]
+    if {$count < 1 || $count > 3 || [llength $ramps] != $count} {
+        fail "an edge train takes one to three crossings, each with a ramp, not '$crossings' and '$ramps'"
     }
-    set meet [expr {($first * $second_ramp + $second * $first_ramp) / ($first_ramp + $second_ramp)}]
-    set share [expr {($meet - $first) / $first_ramp + 0.5}]
-    if {$share <= 0} {
+    set edges [lmap crossing $crossings ramp $ramps {list $crossing $ramp}]
+    for {set k 0} {$k < [llength $edges] - 1} {} {
+        if {[lindex [train_meet $edges $k] 1] <= 0} {
+            set edges [lreplace $edges $k [expr {$k + 1}]]
+            set k 0
+        } else {
+            incr k
+        }
+    }
+    if {[llength $edges] == 0} {
         return [steady $from]
     }
-    set peak [expr {$from + $share * ($to - $from)}]
-    return [dict create v0 $from v1 $peak v2 $from t1 $start r1 [expr {$meet - $start}] \
-        t2 $meet r2 [expr {$end - $meet}]]
+
+    set source [dict create v0 $from]
+    set last 0
+    set used [llength $edges]
+    for {set k 0} {$k < 3} {incr k} {
+        set n [expr {$k + 1}]
+        if {$k >= $used} {
+            dict set source v$n [dict get $source v$k]
+            dict set source t$n [expr {$last + ($k - $used + 1) * 1.0}]
+            dict set source r$n 1e-12
+            continue
+        }
+        lassign [lindex $edges $k] crossing ramp
+        set begin [expr {$crossing - $ramp / 2.0}]
+        set end [expr {$crossing + $ramp / 2.0}]
+        if {$k > 0} {
+            lassign [train_meet $edges [expr {$k - 1}]] time height
+            if {$height < 1} {
+                set begin $time
+            }
+        }
+        set share [expr {$k % 2 ? 0.0 : 1.0}]
+        if {$k < $used - 1} {
+            lassign [train_meet $edges $k] time height
+            if {$height < 1} {
+                set end $time
+                set share [train_share $edges $k $end]
+            }
+        }
+        if {$begin < 0} {
+            fail "the train at '$crossings' starts before time 0"
+        }
+        if {$end <= $begin || $begin < $last} {
+            fail "edge $n of the train at '$crossings' is hidden by its neighbours"
+        }
+        dict set source t$n $begin
+        dict set source r$n [expr {$end - $begin}]
+        dict set source v$n [expr {$share == 1.0 ? $to : ($share == 0.0 ? $from : $from + $share * ($to - $from))}]
+        set last $end
+    }
+    return $source
+}
+
+# A pulse whose first edge crosses 50% at first and second edge at second.
+proc brdyn::runt_pulse {from to first first_ramp second second_ramp} {
+    return [edge_train $from $to [list $first $second] [list $first_ramp $second_ramp]]
 }
 
 # One edge at time middle (50%), then the level held past the end of any bench.
 proc brdyn::one_edge {from to middle ramp} {
-    return [pulse $from $to [expr {$middle - $ramp / 2.0}] $ramp 1.0 1e-12]
+    return [edge_train $from $to [list $middle] [list $ramp]]
 }
 
 # BENCHES
-# A bench is a point of char (name, sources, load, stop, step, measures) with a verdict: the measure
-# and the bound that Y must keep. Every input is set, because alterparam values last between points.
+# A bench is a point of char (name, sources, load, stop, step, measures) with the time of CLK's rise
+# under test (rise) and a verdict: a list of measures, each with the bound it must keep. A bench may
+# instead hold parts, points of their own, and passes when every part does. Every input is set, because
+# alterparam values last between points.
+#
+# Every bench starts from a real previous cycle: CLK high with every data input high, where an evaluate
+# with the whole pull-down on ends, then a precharge, then the evaluate under test from CLK's rise at
+# rise. The precharge is the cell's least low width (the stated low phase at the bench's CLK slew) in
+# every bench but the low phase's own, where it is the width under test. Data may not rise while CLK
+# is low, so every input stays high through the precharge, and one that is low in the evaluate under
+# test falls as late as it can, its fall ending as CLK starts to rise. Y is judged from CLK's rise;
+# before it, Y still falls from the previous cycle, the same in every bench of a search.
 
 proc brdyn::verdict_of {measure bound vdd pct} {
     return [list $measure $bound [level $vdd $pct]]
 }
 
-# A data fall before CLK rises (setup_rising): the pin starts high with the side inputs, falls value
-# before CLK's rise, and Y must stay under glitch_pct from the start to the end of the watch window.
-proc brdyn::bench_setup_rising {info vdd pin value data_ramp clock_ramp latest} {
-    variable bench_start
-    variable watch_window
-    variable glitch_pct
-    set rise [expr {$bench_start + $data_ramp / 2.0 + $latest}]
-    set fall [expr {$rise - $value}]
-    set stop [expr {max($rise + $clock_ramp / 2.0, $fall + $data_ramp / 2.0) + $watch_window}]
-    set sources [side_sources $info $vdd $pin]
-    dict set sources [dict get $info clock] [one_edge 0 $vdd $rise $clock_ramp]
-    dict set sources $pin [one_edge $vdd 0 $fall $data_ramp]
-    return [dict create sources $sources stop $stop \
-        measures [list [format "meas tran peak max v(y) from=0 to=%.6g" $stop] [end_measure y_end $stop]] \
-        verdict [verdict_of peak below $vdd $glitch_pct]]
+# The train of CLK: high, the precharge before rise, then the edges after it.
+proc brdyn::clock_train {vdd rise clock_ramp precharge {after {}}} {
+    set crossings [concat [list [expr {$rise - $precharge}] $rise] $after]
+    return [edge_train $vdd 0 $crossings [lrepeat [llength $crossings] $clock_ramp]]
 }
 
-# A data rise before CLK falls (setup_falling): CLK is high, the pin rises value before CLK's fall, and
-# Y must pass full_pct before CLK's fall crosses 50%. With a hold, the pin falls hold after CLK's fall.
-proc brdyn::bench_setup_falling {info vdd pin value data_ramp clock_ramp latest {hold {}}} {
+# The crossing of an input's fall that ends as CLK starts to rise at rise. A precharge narrower than
+# the clock ramp is a runt, which starts to rise where its edges meet.
+proc brdyn::late_fall {rise clock_ramp precharge ramp} {
+    return [expr {$rise - min($clock_ramp, $precharge) / 2.0 - $ramp / 2.0}]
+}
+
+# The earliest time that puts every edge of a bench after bench_start: leads lists how long before rise
+# each edge starts.
+proc brdyn::first_rise {leads} {
     variable bench_start
+    return [expr {$bench_start + [tcl::mathfunc::max {*}$leads]}]
+}
+
+# The data inputs other than pin at their side level in the evaluate under test. An input whose side
+# level is low falls late, with ramp.
+proc brdyn::side_sources {info vdd pin rise clock_ramp precharge ramp} {
+    set sources [dict create]
+    foreach other [dict get $info data] {
+        if {$other eq $pin} {
+            continue
+        }
+        if {[dict get $info side]} {
+            dict set sources $other [steady $vdd]
+        } else {
+            dict set sources $other [one_edge $vdd 0 [late_fall $rise $clock_ramp $precharge $ramp] $ramp]
+        }
+    }
+    return $sources
+}
+
+# A data fall before CLK rises (setup_rising): the pin is high with the side inputs through the previous
+# cycle, falls value before CLK's rise, and Y must stay under glitch_pct from CLK's rise to the end of
+# the watch window.
+proc brdyn::bench_setup_rising {info vdd pin value data_ramp clock_ramp latest precharge} {
+    variable watch_window
+    variable glitch_pct
+    set rise [first_rise [list [expr {$precharge + $clock_ramp / 2.0}] [expr {$latest + $data_ramp / 2.0}] \
+        [expr {$clock_ramp / 2.0 + $data_ramp}]]]
+    set fall [expr {$rise - $value}]
+    set stop [expr {max($rise + $clock_ramp / 2.0, $fall + $data_ramp / 2.0) + $watch_window}]
+    set sources [side_sources $info $vdd $pin $rise $clock_ramp $precharge $data_ramp]
+    dict set sources [dict get $info clock] [clock_train $vdd $rise $clock_ramp $precharge]
+    dict set sources $pin [one_edge $vdd 0 $fall $data_ramp]
+    return [dict create sources $sources rise $rise stop $stop \
+        measures [list [format "meas tran peak max v(y) from=%.6g to=%.6g" $rise $stop] [end_measure y_end $stop]] \
+        verdict [list [verdict_of peak below $vdd $glitch_pct]]]
+}
+
+# A data rise before CLK falls (setup_falling): the pin falls late in the previous cycle, rises value
+# before CLK's fall, and Y must pass full_pct from CLK's rise to CLK's fall at 50%. With a hold, the
+# pin falls hold after CLK's fall.
+proc brdyn::bench_setup_falling {info vdd pin value data_ramp clock_ramp latest precharge {hold {}}} {
     variable full_pct
-    set clock_rise [expr {$bench_start + $clock_ramp / 2.0}]
-    set clock_fall [expr {$bench_start + $clock_ramp + 100e-12 + $latest + $data_ramp / 2.0}]
+    set rise [first_rise [list [expr {$precharge + $clock_ramp / 2.0}] [expr {$clock_ramp / 2.0 + $data_ramp}]]]
+    set clock_fall [expr {$rise + $clock_ramp / 2.0 + 100e-12 + $latest + $data_ramp / 2.0}]
     set data_rise [expr {$clock_fall - $value}]
     set stop [expr {$clock_fall + $clock_ramp / 2.0}]
-    set sources [side_sources $info $vdd $pin]
-    dict set sources [dict get $info clock] [runt_pulse 0 $vdd $clock_rise $clock_ramp $clock_fall $clock_ramp]
-    if {$hold eq ""} {
-        dict set sources $pin [one_edge 0 $vdd $data_rise $data_ramp]
-    } else {
-        dict set sources $pin [runt_pulse 0 $vdd $data_rise $data_ramp [expr {$clock_fall + $hold}] $data_ramp]
+    set sources [side_sources $info $vdd $pin $rise $clock_ramp $precharge $data_ramp]
+    dict set sources [dict get $info clock] [clock_train $vdd $rise $clock_ramp $precharge [list $clock_fall]]
+    set crossings [list [late_fall $rise $clock_ramp $precharge $data_ramp] $data_rise]
+    if {$hold ne ""} {
+        lappend crossings [expr {$clock_fall + $hold}]
     }
-    return [dict create sources $sources stop $stop \
-        measures [list [format "meas tran top max v(y) from=0 to=%.6g" $clock_fall]] \
-        verdict [verdict_of top above $vdd $full_pct]]
+    dict set sources $pin [edge_train $vdd 0 $crossings [lrepeat [llength $crossings] $data_ramp]]
+    return [dict create sources $sources rise $rise stop $stop \
+        measures [list [format "meas tran top max v(y) from=%.6g to=%.6g" $rise $clock_fall]] \
+        verdict [list [verdict_of top above $vdd $full_pct]]]
 }
 
 # hold_falling: the pin rises at the latest time that still evaluates (its setup_falling) and falls
 # value after CLK's fall; Y must still pass full_pct before CLK falls.
-proc brdyn::bench_hold_falling {info vdd pin value data_ramp clock_ramp setup latest} {
-    return [bench_setup_falling $info $vdd $pin $setup $data_ramp $clock_ramp $latest $value]
+proc brdyn::bench_hold_falling {info vdd pin value data_ramp clock_ramp setup latest precharge} {
+    return [bench_setup_falling $info $vdd $pin $setup $data_ramp $clock_ramp $latest $precharge $value]
 }
 
-# CLK high for value with the evaluate inputs high: Y must pass full_pct before CLK's fall crosses 50%.
-proc brdyn::bench_width_high {info vdd value clock_ramp} {
-    variable bench_start
+# CLK high for value with the evaluate inputs high: Y must pass full_pct from CLK's rise to CLK's fall
+# at 50%. An input that is low in that state falls late, at the fastest slew.
+proc brdyn::bench_width_high {info vdd value clock_ramp precharge} {
     variable full_pct
-    set rise [expr {$bench_start + $clock_ramp / 2.0}]
-    set fall [expr {$rise + $value}]
-    set sources [evaluate_sources $info $vdd]
-    dict set sources [dict get $info clock] [runt_pulse 0 $vdd $rise $clock_ramp $fall $clock_ramp]
-    return [dict create sources $sources stop [expr {$fall + $clock_ramp / 2.0}] \
-        measures [list [format "meas tran top max v(y) from=0 to=%.6g" $fall]] \
-        verdict [verdict_of top above $vdd $full_pct]]
-}
-
-# CLK low for value after an evaluate with every input high. The input next to the foot falls first,
-# so that the next evaluate has the pull-down off while the precharge still charges the stack above it.
-# Y must be under glitch_pct from CLK's rise on.
-proc brdyn::bench_width_low {info vdd value clock_ramp} {
-    variable bench_start
-    variable watch_window
-    variable glitch_pct
     set fast [ramp [lindex [dict get $info constraint_slews] 0]]
-    set foot [dict get $info bottom]
-    set fall [expr {$bench_start + $fast + 100e-12 + $clock_ramp / 2.0}]
-    set rise [expr {$fall + $value}]
-    set stop [expr {$rise + $clock_ramp / 2.0 + $watch_window}]
-    set sources [side_sources $info $vdd ""]
-    dict set sources [dict get $info clock] [runt_pulse $vdd 0 $fall $clock_ramp $rise $clock_ramp]
-    dict set sources $foot [one_edge $vdd 0 [expr {$bench_start + $fast / 2.0}] $fast]
-    return [dict create sources $sources stop $stop \
-        measures [list [format "meas tran peak max v(y) from=%.6g to=%.6g" $rise $stop] [end_measure y_end $stop]] \
-        verdict [verdict_of peak below $vdd $glitch_pct]]
-}
-
-proc brdyn::side_sources {info vdd pin} {
+    set rise [first_rise [list [expr {$precharge + $clock_ramp / 2.0}] [expr {$clock_ramp / 2.0 + $fast}]]]
+    set fall [expr {$rise + $value}]
     set sources [dict create]
-    foreach other [dict get $info data] {
-        if {$other ne $pin} {
-            dict set sources $other [steady [expr {[dict get $info side] ? $vdd : 0}]]
+    foreach pin [dict get $info data] {
+        if {$pin in [dict get $info evaluate]} {
+            dict set sources $pin [steady $vdd]
+        } else {
+            dict set sources $pin [one_edge $vdd 0 [late_fall $rise $clock_ramp $precharge $fast] $fast]
         }
     }
-    return $sources
+    dict set sources [dict get $info clock] [clock_train $vdd $rise $clock_ramp $precharge [list $fall]]
+    return [dict create sources $sources rise $rise stop [expr {$fall + $clock_ramp / 2.0}] \
+        measures [list [format "meas tran top max v(y) from=%.6g to=%.6g" $rise $fall]] \
+        verdict [list [verdict_of top above $vdd $full_pct]]]
+}
+
+# CLK low for value after an evaluate with every data input high, as one part for each data input and
+# each of low_fall_shares: that input falls with its fall ending at that share of the way from CLK's
+# fall to its rise, the other inputs at their side level in the evaluate that follows, high or falling
+# late. Y must be under glitch_pct from CLK's rise on in every part. Where every input falls late, X
+# must also recharge past full_pct while CLK is low and the whole pull-down is still on, from CLK's
+# fall to the start of the late falls.
+proc brdyn::bench_width_low {info vdd value clock_ramp latest} {
+    variable watch_window
+    variable glitch_pct
+    variable full_pct
+    variable dynamic_node
+    variable low_fall_shares
+    set fast [ramp [lindex [dict get $info constraint_slews] 0]]
+    set rise [first_rise [list [expr {$latest + $clock_ramp / 2.0}] [expr {$latest + $fast}]]]
+    set stop [expr {$rise + $clock_ramp / 2.0 + $watch_window}]
+    set fall [expr {$rise - $value}]
+    set late [late_fall $rise $clock_ramp $value $fast]
+    set clock [clock_train $vdd $rise $clock_ramp $value]
+    set glitch [format "meas tran peak max v(y) from=%.6g to=%.6g" $rise $stop]
+
+    # a low phase too short to leave a window before the late falls is given one of 1 ps
+    set to [expr {max($fall + 1e-12, $late - $fast / 2.0)}]
+    set recharge [format "meas tran x_top max v(xdut.%s) from=%.6g to=%.6g" [string tolower $dynamic_node] $fall $to]
+
+    set parts {}
+    foreach pin [dict get $info data] {
+        set others [side_sources $info $vdd $pin $rise $clock_ramp $value $fast]
+        foreach share $low_fall_shares {
+            set end [expr {$fall + $share * ($late + $fast / 2.0 - $fall)}]
+            set sources [dict merge $others [dict create $pin [one_edge $vdd 0 [expr {$end - $fast / 2.0}] $fast] \
+                [dict get $info clock] $clock]]
+            set measures [list $glitch [end_measure y_end $stop]]
+            set verdict [list [verdict_of peak below $vdd $glitch_pct]]
+            if {$share == 1} {
+                lappend measures $recharge
+                lappend verdict [verdict_of x_top above $vdd $full_pct]
+            }
+            lappend parts [dict create label $pin[lsearch $low_fall_shares $share] sources $sources \
+                measures $measures verdict $verdict]
+        }
+    }
+    return [dict create parts $parts rise $rise stop $stop]
 }
 
 # SEARCHES
@@ -210,45 +350,101 @@ proc brdyn::constraint_bench {info vdd search value name} {
     set data_ramp [dict get $search data_ramp]
     set clock_ramp [dict get $search clock_ramp]
     set latest [dict get $search latest]
-    switch -- [dict get $search kind] {
-        setup_rising {set bench [bench_setup_rising $info $vdd $pin $value $data_ramp $clock_ramp $latest]}
-        setup_falling {set bench [bench_setup_falling $info $vdd $pin $value $data_ramp $clock_ramp $latest]}
-        hold_falling {
-            set bench [bench_hold_falling $info $vdd $pin $value $data_ramp $clock_ramp [dict get $search setup] $latest]
+    set kind [dict get $search kind]
+    if {$kind ni {setup_rising setup_falling hold_falling width_high width_low}} {
+        fail "unknown constraint kind $kind"
+    }
+    if {$kind ne "width_low"} {
+        if {![dict exists $info precharge]} {
+            fail "[dict get $search name]: no least low width for the previous cycle of its bench"
         }
-        width_high {set bench [bench_width_high $info $vdd $value $clock_ramp]}
-        width_low {set bench [bench_width_low $info $vdd $value $clock_ramp]}
-        default {fail "unknown constraint kind [dict get $search kind]"}
+        set precharge [lindex [dict get $info precharge] [dict get $search j]]
+    }
+    switch -- $kind {
+        setup_rising {
+            set bench [bench_setup_rising $info $vdd $pin $value $data_ramp $clock_ramp $latest $precharge]
+        }
+        setup_falling {
+            set bench [bench_setup_falling $info $vdd $pin $value $data_ramp $clock_ramp $latest $precharge]
+        }
+        hold_falling {
+            set bench [bench_hold_falling $info $vdd $pin $value $data_ramp $clock_ramp [dict get $search setup] \
+                $latest $precharge]
+        }
+        width_high {set bench [bench_width_high $info $vdd $value $clock_ramp $precharge]}
+        width_low {set bench [bench_width_low $info $vdd $value $clock_ramp $latest]}
     }
 
     # a tenth of the search's last step, so the step cannot move the verdict
     set step [expr {max(1e-12, min(20e-12, [dict get $search width] / (10 << $constraint_steps)))}]
-    return [dict merge $bench [dict create name $name load [dict get $info constraint_load] step $step]]
+    set common [dict create load [dict get $info constraint_load] step $step stop [dict get $bench stop]]
+    if {[dict exists $bench parts]} {
+        dict set bench parts [lmap part [dict get $bench parts] {
+            dict merge $part $common [dict create name $name#[dict get $part label]]
+        }]
+        return [dict merge $bench [dict create name $name]]
+    }
+    return [dict merge $bench $common [dict create name $name]]
 }
 
-# Whether Y kept its bound in a bench, from the measured blocks.
-proc brdyn::bench_passed {bench blocks where} {
-    lassign [dict get $bench verdict] measure bound level
-    set value [figure $blocks [dict get $bench name] $measure $where]
-    if {$bound eq "below"} {
-        return [expr {$value <= $level}]
+# The points of a bench: its parts, or the bench itself.
+proc brdyn::bench_points {bench} {
+    if {[dict exists $bench parts]} {
+        return [dict get $bench parts]
     }
-    return [expr {$value >= $level}]
+    return [list $bench]
+}
+
+# Whether every point of a bench kept every bound of its verdict, from the measured blocks.
+proc brdyn::bench_passed {bench blocks where} {
+    set passed 1
+    foreach point [bench_points $bench] {
+        foreach verdict [dict get $point verdict] {
+            lassign $verdict measure bound level
+            set value [figure $blocks [dict get $point name] $measure $where]
+            if {$bound eq "below" ? $value > $level : $value < $level} {
+                set passed 0
+            }
+        }
+    }
+    return $passed
+}
+
+# Each measure a bench judges with the worst value over its points: the largest of a bound from below,
+# the least of one from above.
+proc brdyn::bench_worst {bench blocks where} {
+    set worst [dict create]
+    foreach point [bench_points $bench] {
+        foreach verdict [dict get $point verdict] {
+            lassign $verdict measure bound
+            set value [figure $blocks [dict get $point name] $measure $where]
+            if {![dict exists $worst $measure]
+                    || ($bound eq "below" ? $value > [dict get $worst $measure] : $value < [dict get $worst $measure])} {
+                dict set worst $measure $value
+            }
+        }
+    }
+    return $worst
 }
 
 # One ngspice session for a round: every bench of the round, by name. Returns the measured blocks.
 proc brdyn::run_benches {folder deck_name cell info netlist vdd benches} {
     set lines {}
     foreach bench $benches {
-        lappend lines {*}[point_control $bench]
+        foreach point [bench_points $bench] {
+            lappend lines {*}[point_control $point]
+        }
     }
     return [run_deck $folder $deck_name [concat [char_deck $cell $info $netlist $vdd] [control $lines]]]
 }
 
 proc brdyn::bench_line {search value bench blocks where passed} {
-    lassign [dict get $bench verdict] measure
-    return [format "%-24s %12.6g  %s %.4f  %s" [dict get $search name] [expr {$value * 1e9}] $measure \
-        [figure $blocks [dict get $bench name] $measure $where] [expr {$passed ? "pass" : "fail"}]]
+    set figures {}
+    dict for {measure figure} [bench_worst $bench $blocks $where] {
+        lappend figures [format "%s %.4f" $measure $figure]
+    }
+    return [format "%-24s %12.6g  %s  %s" [dict get $search name] [expr {$value * 1e9}] [join $figures "  "] \
+        [expr {$passed ? "pass" : "fail"}]]
 }
 
 # Bisection of every search together, one ngspice session a round: the bracket's ends first, each of
@@ -302,15 +498,40 @@ proc brdyn::bisect {folder phase cell info netlist vdd searches log} {
     return $ends
 }
 
-# Every constraint of a footed cell at one corner. setup_rising, setup_falling and the widths are
-# searched together; hold_falling follows, since its pin rises at the setup_falling found. Writes the
+# The least low width at each constraint CLK slew, in s, as the previous cycle of every other bench.
+proc brdyn::with_precharge {info widths} {
+    set count [llength [dict get $info constraint_slews]]
+    if {[llength $widths] != $count} {
+        fail "the previous cycle takes $count least low widths, one a CLK slew, not '$widths'"
+    }
+    foreach width $widths {
+        if {![is_number $width] || $width <= 0} {
+            fail "a least low width of '$width' s leaves no precharge for the previous cycle"
+        }
+    }
+    dict set info precharge $widths
+    return $info
+}
+
+# The least low widths a Liberty states for a cell, in s.
+proc brdyn::liberty_precharge {text cell info} {
+    set row [lindex [table_rows width_low [liberty_constraint $text $cell $info width_low [dict get $info clock]]] 0]
+    return [lmap width $row {expr {$width * 1e-9}}]
+}
+
+# Every constraint of a footed cell at one corner. The low phase is searched first, since its widths
+# are the precharge of every other bench's previous cycle; setup_rising, setup_falling and the high
+# phase follow together, then hold_falling, since its pin rises at the setup_falling found. Writes the
 # rounds and results to constraints.log in the run folder and returns {results transients}, with
 # results: kind -> pin -> rows (i) of columns (j) of {stated raw step} in ns.
 proc brdyn::char_constraints {folder cell info netlist vdd} {
     variable constraint_steps
     set lines {}
-    set first [constraint_searches $info {setup_rising setup_falling width_high width_low} {}]
-    set ends [bisect $folder constraints_first $cell $info $netlist $vdd $first lines]
+    set low [constraint_searches $info {width_low} {}]
+    set ends [bisect $folder constraints_low $cell $info $netlist $vdd $low lines]
+    set info [with_precharge $info [lmap search $low {lindex [dict get $ends [dict get $search name]] 0}]]
+    set first [constraint_searches $info {setup_rising setup_falling width_high} {}]
+    set ends [dict merge $ends [bisect $folder constraints_first $cell $info $netlist $vdd $first lines]]
     set setups [dict create]
     foreach search $first {
         if {[dict get $search kind] eq "setup_falling"} {
@@ -322,7 +543,7 @@ proc brdyn::char_constraints {folder cell info netlist vdd} {
     set ends [dict merge $ends [bisect $folder constraints_hold $cell $info $netlist $vdd $second lines]]
 
     set results [dict create]
-    foreach search [concat $first $second] {
+    foreach search [concat $low $first $second] {
         lassign [dict get $ends [dict get $search name]] pass fail
         set raw [expr {$pass * 1e9}]
         set stated [expr {[dict get $search kind] eq "hold_falling" ? max(0.0, $raw) : $raw}]
@@ -333,7 +554,11 @@ proc brdyn::char_constraints {folder cell info netlist vdd} {
             [dict get $search pin] [dict get $search i] [dict get $search j] $stated $raw $step]
     }
     write_file [file join $folder constraints.log] [join $lines \n]\n
-    set transients [expr {[llength [concat $first $second]] * ($constraint_steps + 2)}]
+    set transients 0
+    foreach search [concat $low $first $second] {
+        set points [llength [bench_points [constraint_bench $info $vdd $search [dict get $search pass] count]]]
+        incr transients [expr {$points * ($constraint_steps + 2)}]
+    }
     return [list $results $transients]
 }
 
@@ -360,7 +585,7 @@ proc brdyn::constraint_log {file} {
     }
     set results [dict create]
     foreach line [split [string trim [read_file $file]] \n] {
-        if {[regexp {^\S+:\S+/\d+/\d+(@\w+)?\s+\S+\s+\w+\s+\S+\s+(pass|fail)$} $line]} {
+        if {[regexp {^\S+:\S+/\d+/\d+(@\w+)?\s+\S+(\s+\w+\s+\S+)+\s+(pass|fail)$} $line]} {
             continue
         }
         if {![regexp {^result (\w+) (\w+) (\d+) (\d+) stated (\S+) raw (\S+) step (\S+)$} $line \
@@ -467,7 +692,8 @@ proc brdyn::recheck_values {kind stated logged} {
 }
 
 # Re-simulates every constraint table of a cell's Liberty at one corner. Returns records, each a dict:
-# kind pin i j, and at and short, each {value passed measures}. The cell must pass at and fail short.
+# kind pin i j, and at and short, each {value passed measures}, with the measured block of each point of
+# the bench in measures. The cell must pass at and fail short.
 proc brdyn::recheck_constraints {liberty_file cell corner log_file folder} {
     set info [char_cell $cell]
     if {[dict get $info kind] ne "footed"} {
@@ -482,6 +708,7 @@ proc brdyn::recheck_constraints {liberty_file cell corner log_file folder} {
     }
     set info [constraint_info $info [char_grid $corner]]
     set text [read_file $liberty_file]
+    set info [with_precharge $info [liberty_precharge $text $cell $info]]
     set logged [constraint_log $log_file]
     set vdd [dict get [corner $corner] vdd]
 
@@ -530,7 +757,7 @@ proc brdyn::recheck_constraints {liberty_file cell corner log_file folder} {
     return [lmap record $records {
         foreach side {at short} {
             lassign [dict get $record $side] value bench
-            set measures [dict get $blocks [dict get $bench name]]
+            set measures [lmap point [bench_points $bench] {dict get $blocks [dict get $point name]}]
             dict set record $side [list $value [bench_passed $bench $blocks $where] $measures]
         }
         set record

@@ -43,13 +43,61 @@ test runt-gone {a pulse whose fall ends before its rise starts is no pulse} -bod
     dict get [brdyn::runt_pulse 0 1.2 100e-12 40e-12 60e-12 40e-12] v1
 } -result 0
 
+proc train {from to crossings ramps} {
+    set source [brdyn::edge_train $from $to $crossings $ramps]
+    return [lmap n {1 2 3} {
+        list [format %.4g [expr {[dict get $source t$n] * 1e12}]] [format %.4g [expr {[dict get $source r$n] * 1e12}]] \
+            [format %.4f [dict get $source v$n]]
+    }]
+}
+
+test train-whole {three edges apart keep their whole ramps and levels} -body {
+    lrange [train 1.2 0 {100e-12 300e-12 500e-12} {40e-12 40e-12 40e-12}] 0 2
+} -result {{80 40 0.0000} {280 40 1.2000} {480 40 0.0000}}
+
+# Crossings 10 ps apart with 40 ps ramps: the edges meet at 105 ps and 115 ps, where the first edge has
+# gone 62.5% of the way down and the second is 37.5% of the way back.
+test train-middle-cut {a middle edge cut on both sides runs from one meeting to the next} -body {
+    train 1.2 0 {100e-12 110e-12 120e-12} {40e-12 40e-12 40e-12}
+} -result {{80 25 0.4500} {105 10 0.7500} {115 25 0.0000}}
+
+test train-gone-first {a first pulse that is gone leaves the third edge alone} -body {
+    lindex [train 1.2 0 {100e-12 60e-12 300e-12} {40e-12 40e-12 40e-12}] 0
+} -result {280 40 0.0000}
+
+test train-unused {edges a train does not use keep its last level, a second apart} -body {
+    lrange [train 0 1.2 {100e-12} {40e-12}] 1 2
+} -result {{1e+12 1 1.2000} {2e+12 1 1.2000}}
+
+test train-before-zero {a train whose first edge would start before time 0 is refused} -body {
+    brdyn::edge_train 1.2 0 {10e-12} {40e-12}
+} -returnCodes error -result {the train at '10e-12' starts before time 0}
+
+test train-four {a train of four edges is refused} -body {
+    brdyn::edge_train 1.2 0 {1e-9 2e-9 3e-9 4e-9} {1e-11 1e-11 1e-11 1e-11}
+} -returnCodes error -match glob -result {an edge train takes one to three crossings*}
+
+test train-ramps {a train with fewer ramps than crossings is refused} -body {
+    brdyn::edge_train 1.2 0 {1e-9 2e-9} {1e-11}
+} -returnCodes error -match glob -result {an edge train takes one to three crossings*}
+
+# A whole precharge starts to rise at rise less half the clock ramp; a runt where its edges meet.
+test late-fall-whole {an input's fall ends as a whole precharge starts to rise} -body {
+    format %.4g [expr {[brdyn::late_fall 1e-9 40e-12 200e-12 30e-12] * 1e12}]
+} -result 965
+
+test late-fall-runt {an input's fall ends at the bottom of a runt precharge} -body {
+    format %.4g [expr {[brdyn::late_fall 5e-9 4e-9 1e-9 30e-12] * 1e12}]
+} -result 4485
+
 # BRACKETS
 
 # Setup 50 ps and a 31 ps ramp: the fall's 50% point 65.5 ps before CLK's, and a runt of a quarter of VDD.
+# CLK falls at 1 ns here.
 test bracket-hold-fail {hold_falling's failing end is where its pulse peaks at a quarter of VDD} -body {
     set search [brdyn::constraint_search $dand2 hold_falling A 0 0 50e-12]
     set ramp [dict get $search data_ramp]
-    set pulse [brdyn::runt_pulse 0 1.2 -50e-12 $ramp [dict get $search fail] $ramp]
+    set pulse [brdyn::runt_pulse 0 1.2 [expr {1e-9 - 50e-12}] $ramp [expr {1e-9 + [dict get $search fail]}] $ramp]
     list [format %.4g [expr {[dict get $search fail] * 1e12}]] [format %.4f [dict get $pulse v1]]
 } -result {-65.5 0.3000}
 
@@ -66,8 +114,8 @@ test searches-count {a footed AND2 has 2 x 2 points a data table and 2 a width t
 # VERDICTS
 
 proc verdict {measure value} {
-    set bench [dict create name p verdict [brdyn::verdict_of $measure \
-        [expr {$measure eq "peak" ? "below" : "above"}] 1.2 [expr {$measure eq "peak" ? 10 : 90}]]]
+    set bench [dict create name p verdict [list [brdyn::verdict_of $measure \
+        [expr {$measure eq "peak" ? "below" : "above"}] 1.2 [expr {$measure eq "peak" ? 10 : 90}]]]]
     brdyn::bench_passed $bench [brdyn::measure_blocks "== point p\n$measure = $value\n"] here
 }
 
@@ -87,8 +135,27 @@ test verdict-top-short {Y just short of 90% of VDD fails} -body {
     verdict top 1.0799
 } -result 0
 
+# The low phase's bench holds two bounds, X recharged and Y under 10% in the next evaluate.
+proc low_verdict {x_top peak} {
+    set bench [dict create name p verdict [list [brdyn::verdict_of x_top above 1.2 90] \
+        [brdyn::verdict_of peak below 1.2 10]]]
+    brdyn::bench_passed $bench [brdyn::measure_blocks "== point p\nx_top = $x_top\npeak = $peak\n"] here
+}
+
+test verdict-two-hold {a bench that keeps both bounds passes} -body {
+    low_verdict 1.08 0.12
+} -result 1
+
+test verdict-two-first {a bench that breaks its first bound only fails} -body {
+    low_verdict 1.0799 0.12
+} -result 0
+
+test verdict-two-second {a bench that breaks its second bound only fails} -body {
+    low_verdict 1.08 0.1201
+} -result 0
+
 test verdict-failed-measure {a measure ngspice could not take is an error, not a verdict} -body {
-    set bench [dict create name p verdict [brdyn::verdict_of peak below 1.2 10]]
+    set bench [dict create name p verdict [list [brdyn::verdict_of peak below 1.2 10]]]
     brdyn::bench_passed $bench [brdyn::measure_blocks "== point p\nmeas tran peak max v(y) failed!\n"] here
 } -returnCodes error -result {measure peak of point p failed in here}
 
@@ -142,7 +209,7 @@ proc log_case {name text} {
 }
 
 test log-read {result lines are read by kind, pin and point; bench lines are passed over} -body {
-    set file [log_case good "setup_rising:A/0/0@fail         -0.3  peak 1.2000  fail\nresult hold_falling A 1 0 stated 0 raw -0.25 step 0.1\n"]
+    set file [log_case good "setup_rising:A/0/0@fail         -0.3  peak 1.2000  fail\nwidth_low:CLK/0/1@pass  1.5  x_top 1.0791  peak 0.0012  pass\nresult hold_falling A 1 0 stated 0 raw -0.25 step 0.1\n"]
     dict get [brdyn::constraint_log $file] hold_falling A 1 0
 } -result {0 -0.25 0.1}
 
@@ -209,7 +276,7 @@ proc evaluate_levels {cell bench} {
     if {$bench eq "clock"} {
         set point [brdyn::clock_point $info 1.2 p 0.0186 1e-15 {rise 1e-10 fall 1e-10 cmax 1e-13}]
     } else {
-        set point [brdyn::bench_width_high $info 1.2 100e-12 23.25e-12]
+        set point [brdyn::bench_width_high $info 1.2 100e-12 23.25e-12 200e-12]
     }
     return [lmap pin [dict get $info data] {list $pin [dict get $point sources $pin v1]}]
 }
@@ -287,9 +354,10 @@ test bisect-undecided {a bracket end that does not give its verdict stops the se
     set folder [brdyn::fresh_folder test bisect_undecided]
     brdyn::spice_folder $folder tt
 } -body {
-    set search [brdyn::constraint_search $dand2 setup_rising A 0 0]
+    set info [brdyn::with_precharge $dand2 {200e-12 1.5e-9}]
+    set search [brdyn::constraint_search $info setup_rising A 0 0]
     set lines {}
-    brdyn::bisect $folder undecided br_dand2_f1 $dand2 [brdyn::path build extracted br_dand2_f1.spice] 1.2 \
+    brdyn::bisect $folder undecided br_dand2_f1 $info [brdyn::path build extracted br_dand2_f1.spice] 1.2 \
         [list $search] lines
 } -cleanup {
     set brdyn::brackets $saved
@@ -304,7 +372,9 @@ proc glitch {corner} {
     global dand2 repository
     set vdd [dict get [brdyn::corner $corner] vdd]
     set info [brdyn::constraint_info $dand2 [brdyn::char_grid $corner]]
-    set entry [brdyn::liberty_constraint [brdyn::read_file [built_liberty $corner]] br_dand2_f1 $info setup_rising A]
+    set text [brdyn::read_file [built_liberty $corner]]
+    set info [brdyn::with_precharge $info [brdyn::liberty_precharge $text br_dand2_f1 $info]]
+    set entry [brdyn::liberty_constraint $text br_dand2_f1 $info setup_rising A]
     set stated [lindex [dict get $entry values] 0 0]
     lassign [brdyn::recheck_values setup_rising $stated \
         [dict get [brdyn::constraint_log [char_log $corner]] setup_rising A 0 0]] inside later
@@ -330,5 +400,178 @@ foreach corner {tt ss} {
         glitch $corner
     } -match glob -result {{inside under {ends low}} {later pulse *}}
 }
+
+# PREVIOUS CYCLE
+# Every bench but the low phase's takes the least low width at its CLK slew as the precharge of its
+# previous cycle.
+
+test precharge-count {a precharge list that is not one a CLK slew is refused} -body {
+    brdyn::with_precharge $dand2 {2e-10}
+} -returnCodes error -result {the previous cycle takes 2 least low widths, one a CLK slew, not '2e-10'}
+
+test precharge-zero {a least low width of zero is refused, and the least positive one taken} -body {
+    list [catch {brdyn::with_precharge $dand2 {2e-10 0}} message] $message \
+        [dict get [brdyn::with_precharge $dand2 {2e-10 1e-15}] precharge]
+} -result {1 {a least low width of '0' s leaves no precharge for the previous cycle} {2e-10 1e-15}}
+
+test precharge-garbled {a least low width with a unit glued on is refused} -body {
+    brdyn::with_precharge $dand2 {2e-10 1.5ns}
+} -returnCodes error -result {a least low width of '1.5ns' s leaves no precharge for the previous cycle}
+
+test precharge-liberty {the least low widths are read from the Liberty's low-phase table, in s} -body {
+    lmap width [brdyn::liberty_precharge [brdyn::read_file [file join $cases lib_constraints_good.lib]] \
+        br_dand2_f1 $dand2] {format %.5g $width}
+} -result {1.428e-10 1.255e-09}
+
+test bench-no-precharge {a bench that needs a previous cycle is refused without the least low width} -body {
+    brdyn::constraint_bench $dand2 1.2 [brdyn::constraint_search $dand2 setup_rising A 0 0] 0 p
+} -returnCodes error -result {setup_rising:A/0/0: no least low width for the previous cycle of its bench}
+
+# One part for each data input and share of the precharge; X is judged where every input falls late.
+test bench-low-parts {the low phase's bench needs no least low width and holds a part for each input and share} -body {
+    set bench [brdyn::constraint_bench $dand2 1.2 [brdyn::constraint_search $dand2 width_low CLK 0 1] 1e-9 p]
+    lmap part [dict get $bench parts] {
+        list [dict get $part name] [lmap verdict [dict get $part verdict] {lindex $verdict 0}]
+    }
+} -result {{p#A0 peak} {p#A1 peak} {p#A2 peak} {p#A3 peak} {p#A4 {peak x_top}} {p#B0 peak} {p#B1 peak} {p#B2 peak} {p#B3 peak} {p#B4 {peak x_top}}}
+
+# A precharge of 200 ps at the fastest slew, a 31 ps ramp: CLK's fall crosses 50% 200 ps before its
+# rise, which starts 15.5 ps before that, so A's fall ends 0, 46.1, 92.2, 138.4 and 184.5 ps after CLK's
+# fall while B stays high.
+test bench-low-shares {each part lets its input fall at its share of the precharge} -body {
+    set bench [brdyn::constraint_bench $dand2 1.2 [brdyn::constraint_search $dand2 width_low CLK 0 0] 200e-12 p]
+    set fall [expr {[dict get $bench rise] - 200e-12}]
+    lmap part [lrange [dict get $bench parts] 0 4] {
+        set a [dict get $part sources A]
+        list [format %.1f [expr {([dict get $a t1] + [dict get $a r1] - $fall) * 1e12}]] [dict get $part sources B v1]
+    }
+} -result {{0.0 1.2} {46.1 1.2} {92.2 1.2} {138.4 1.2} {184.5 1.2}}
+
+# br_dor2_f1's setup_falling on A at the fastest slews after a 200 ps precharge: CLK and both inputs
+# start high, CLK falls 200 ps before its rise, and A and B fall to end as CLK starts to rise.
+test bench-previous-cycle {a setup_falling bench starts from an evaluate with the whole pull-down on} -body {
+    set info [brdyn::with_precharge [brdyn::constraint_info [brdyn::char_cell br_dor2_f1] [brdyn::char_grid tt]] \
+        {200e-12 1.5e-9}]
+    set bench [brdyn::constraint_bench $info 1.2 [brdyn::constraint_search $info setup_falling A 0 0] 50e-12 p]
+    set rise [dict get $bench rise]
+    set clock [dict get $bench sources CLK]
+    set ramp [dict get $clock r2]
+    set starts [list [dict get $clock v0]]
+    foreach pin {A B} {
+        set source [dict get $bench sources $pin]
+        lappend starts [dict get $source v0] [dict get $source v1]
+        lappend ends [format %.3g [expr {($rise - $ramp / 2.0 - [dict get $source t1] - [dict get $source r1]) * 1e12}]]
+    }
+    list $starts [format %.4g [expr {($rise - [dict get $clock t1] - [dict get $clock r1] / 2.0) * 1e12}]] $ends
+} -result {{1.2 1.2 0 1.2 0} 200 {0 0}}
+
+test width-low-window {a low phase too short for X's window before the late falls gives it 1 ps} -body {
+    set bench [brdyn::bench_width_low $dand2 1.2 0 23.25e-12 1e-9]
+    lassign [regexp -inline {from=(\S+) to=(\S+)} [lindex [dict get [lindex [dict get $bench parts] end] measures] end]] -> from to
+    format %.4g [expr {($to - $from) * 1e12}]
+} -result 1
+
+# At ss, setup_rising on A at the fastest slews, with char's bench after its previous cycle and with the
+# same bench started from the operating point of CLK low and both inputs high. The nodes are read where
+# CLK starts its rise under test, before the data fall, and both benches are bisected together ten
+# times from char's bracket.
+proc previous_cycle {corner} {
+    global dand2 repository
+    set vdd [dict get [brdyn::corner $corner] vdd]
+    set info [brdyn::constraint_info $dand2 [brdyn::char_grid $corner]]
+    set text [brdyn::read_file [built_liberty $corner]]
+    set info [brdyn::with_precharge $info [brdyn::liberty_precharge $text br_dand2_f1 $info]]
+    set stated [lindex [dict get [brdyn::liberty_constraint $text br_dand2_f1 $info setup_rising A] values] 0 0]
+    set step [lindex [dict get [brdyn::constraint_log [char_log $corner]] setup_rising A 0 0] 2]
+    set search [brdyn::constraint_search $info setup_rising A 0 0]
+    set folder [file join $repository build test previous_cycle_$corner]
+    brdyn::fresh_folder build test previous_cycle_$corner
+    brdyn::spice_folder $folder $corner
+    set netlist [brdyn::path build extracted br_dand2_f1.spice]
+
+    set ends [dict create real [list [dict get $search pass] [dict get $search fail]] \
+        dc [list [dict get $search pass] [dict get $search fail]]]
+    set nodes {}
+    for {set round 0} {$round <= 10} {incr round} {
+        set benches {}
+        set tried {}
+        foreach history {real dc} {
+            lassign [dict get $ends $history] pass fail
+            set values [expr {$round == 0 ? [list $pass $fail] : [list [expr {($pass + $fail) / 2.0}]]}]
+            foreach value $values {
+                set bench [brdyn::constraint_bench $info $vdd $search $value $history/[llength $benches]]
+                set start [expr {[dict get $bench rise] - [dict get $search clock_ramp] / 2.0}]
+                if {$history eq "dc"} {
+                    dict set bench sources CLK [brdyn::one_edge 0 $vdd [dict get $bench rise] [dict get $search clock_ramp]]
+                }
+                dict lappend bench measures [format "meas tran n1 find v(xdut.n1) at=%.6g" $start] \
+                    [format "meas tran n2 find v(xdut.n2) at=%.6g" $start]
+                lappend benches $bench
+                lappend tried $history $value
+            }
+        }
+        set blocks [brdyn::run_benches $folder round_$round br_dand2_f1 $info $netlist $vdd $benches]
+        foreach bench $benches {history value} $tried {
+            set passed [brdyn::bench_passed $bench $blocks round_$round]
+            if {$round == 0} {
+                if {$passed != ($value == [lindex [dict get $ends $history] 0])} {
+                    error "the $history bench's bracket end at $value s did not give its verdict"
+                }
+                foreach node {n1 n2} {
+                    dict set nodes $history $node [brdyn::figure $blocks [dict get $bench name] $node round_0]
+                }
+                continue
+            }
+            lassign [dict get $ends $history] pass fail
+            dict set ends $history [expr {$passed ? [list $value $fail] : [list $pass $value]}]
+        }
+    }
+    set fine [expr {abs([lindex [dict get $ends real] 0] - [lindex [dict get $ends real] 1]) * 1e9}]
+    return [list $nodes [expr {[lindex [dict get $ends real] 0] * 1e9}] [expr {[lindex [dict get $ends dc] 0] * 1e9}] \
+        $stated $step $fine]
+}
+
+test previous-cycle-ss {at ss the internal nodes start below their DC values and setup_rising moves the safe way} -body {
+    lassign [previous_cycle ss] nodes real dc stated step fine
+    set found {}
+    foreach node {n1 n2} {
+        set drop [expr {[dict get $nodes dc $node] - [dict get $nodes real $node]}]
+        lappend found [expr {$drop > 0.1 ? "$node below" : [format "%s %.3f V against %.3f V" $node \
+            [dict get $nodes real $node] [dict get $nodes dc $node]]}]
+    }
+    lappend found [expr {$real > $dc + $fine ? "later" : [format "%.4f ns against %.4f ns" $real $dc]}]
+    lappend found [expr {$stated >= $real - $fine && $stated <= $real + $step + $fine ? "stated within a step" \
+        : [format "stated %.4f ns, boundary %.4f ns, step %.4f ns" $stated $real $step]}]
+    puts [format "previous-cycle-ss: n1 %.3f V (DC %.3f V), n2 %.3f V (DC %.3f V), boundary %.4f ns (from DC %.4f ns), stated %.4f ns" \
+        [dict get $nodes real n1] [dict get $nodes dc n1] [dict get $nodes real n2] [dict get $nodes dc n2] $real $dc $stated]
+    set found
+} -result {{n1 below} {n2 below} later {stated within a step}}
+
+# LOW-PHASE SHARES
+# br_dor2_f1 at ss at its stated low phase and the fastest CLK slew: Y's peak from CLK's rise in each part
+# of the low phase's bench.
+
+proc low_parts {cell corner} {
+    global repository
+    set vdd [dict get [brdyn::corner $corner] vdd]
+    set info [brdyn::constraint_info [brdyn::char_cell $cell] [brdyn::char_grid $corner]]
+    set text [brdyn::read_file [built_liberty $corner]]
+    set width [lindex [brdyn::liberty_precharge $text $cell $info] 0]
+    set bench [brdyn::constraint_bench $info $vdd [brdyn::constraint_search $info width_low CLK 0 0] $width low]
+    set folder [file join $repository build test low_parts_$corner]
+    brdyn::fresh_folder build test low_parts_$corner
+    brdyn::spice_folder $folder $corner
+    set blocks [brdyn::run_benches $folder parts $cell $info [brdyn::path build extracted $cell.spice] $vdd [list $bench]]
+    return [list [brdyn::bench_passed $bench $blocks parts] [lmap part [dict get $bench parts] {
+        list [dict get $part label] [brdyn::figure $blocks [dict get $part name] peak parts]
+    }]]
+}
+
+test low-shares-dor2-ss {at ss the stated low phase holds in every part, and an earlier fall than the last is the worst} -body {
+    lassign [low_parts br_dor2_f1 ss] passed peaks
+    set worst [lindex [lsort -real -decreasing -index 1 $peaks] 0]
+    puts "low-shares-dor2-ss: [join [lmap pair $peaks {format "%s %.4f V" {*}$pair}] {, }]"
+    list $passed [expr {[string index [lindex $worst 0] end] < 4 ? "earlier" : "last: $worst"}]
+} -result {1 earlier}
 
 cleanupTests

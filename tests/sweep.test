@@ -10,11 +10,14 @@ file delete -force $scratch
 file mkdir $scratch
 
 # SWEEP SETTINGS
-# Times in s. At the largest u, A starts rising about 100 ps after CLK is fully high.
+# Times in s. At the largest u, A starts rising about 100 ps after CLK is fully high. The precharge
+# before clock_start is the least low width that the Liberty states at this slew, set by the test that
+# runs the sweep; the value here serves the refusal cases.
 set sweep [dict create \
     slew 18.6e-12 \
-    clock_start 100e-12 \
-    fall 400e-12 \
+    precharge 150e-12 \
+    clock_start 400e-12 \
+    fall 700e-12 \
     first 0 \
     last 150e-12 \
     step 2e-12 \
@@ -22,6 +25,15 @@ set sweep [dict create \
 
 # LIBERTY AND CHAR LOG
 # Read with the project's readers; only the bench and the search below are this test's own.
+
+# The least low width at the table's first CLK slew, in s.
+proc liberty_precharge {file slews} {
+    if {![file readable $file]} {
+        error "no Liberty [brdyn::relative $file]"
+    }
+    set info [dict merge [brdyn::char_cell br_dand2_f1] [dict create constraint_slews $slews]]
+    return [lindex [brdyn::liberty_precharge [brdyn::read_file $file] br_dand2_f1 $info] 0]
+}
 
 # A's setup_falling rise_constraint at the table's first point, in ns. The table must be indexed at the
 # slews given, in ns.
@@ -76,22 +88,27 @@ proc sweep_deck {folder netlist sweep} {
     file copy -force $netlist [file join $folder br_dand2_f1.spice]
 
     set ramp [expr {[dict get $sweep slew] / 0.6}]
+    if {[dict get $sweep precharge] < $ramp} {
+        error "a precharge of [dict get $sweep precharge] s is shorter than the clock ramp"
+    }
     set fall [dict get $sweep fall]
     set stop [expr {$fall + $ramp}]
     set low [expr {0.2 * $vdd}]
     set middle [expr {0.5 * $vdd}]
     set high [expr {0.8 * $vdd}]
     set lines [list [string trimright [brdyn::read_file [file join $cases sweep_dand2_tt.sp]]] "" \
-        [format ".param ramp=%.6g clock_start=%.6g fall=%.6g u=0" $ramp [dict get $sweep clock_start] $fall] \
+        [format ".param ramp=%.6g precharge=%.6g clock_start=%.6g fall=%.6g u=0" $ramp \
+            [dict get $sweep precharge] [dict get $sweep clock_start] $fall] \
         "" .control "set num_threads=1"]
     foreach u [sweep_points $sweep] {
         lappend lines [format "alterparam u=%.6g" $u] reset "echo \"== point [point_name $u]\"" \
             [format "tran 0.1p %.6g 0 %.6g" $stop [dict get $sweep largest_step]] \
-            [format "meas tran top max v(y) from=0 to=%.6g" $fall] \
+            [format "meas tran top max v(y) from=%.6g to=%.6g" [expr {[dict get $sweep clock_start] + $ramp / 2.0}] $fall] \
             "meas tran data_middle when v(a)=$middle rise=1" \
-            "meas tran clock_middle when v(clk)=$middle fall=1" \
+            "meas tran precharge_middle when v(clk)=$middle fall=1" \
+            "meas tran clock_middle when v(clk)=$middle fall=2" \
             "meas tran data_slew trig v(a) val=$low rise=1 targ v(a) val=$high rise=1" \
-            "meas tran clock_slew trig v(clk) val=$high fall=1 targ v(clk) val=$low fall=1"
+            "meas tran clock_slew trig v(clk) val=$high fall=2 targ v(clk) val=$low fall=2"
     }
     lappend lines .endc .end ""
     brdyn::write_file [file join $folder sweep.sp] [join $lines \n]
@@ -100,8 +117,9 @@ proc sweep_deck {folder netlist sweep} {
 
 # SWEEP LOG
 
-# Each u of the sweep and whether Y passed 90% of VDD before CLK's fall, as a flat list. The edges are
-# measured at every point too, since a source that misses its time would shift the whole sweep.
+# Each u of the sweep and whether Y passed 90% of VDD between CLK's rise and fall, as a flat list. The
+# edges are measured at every point too, since a source that misses its time would shift the whole
+# sweep or cut its precharge.
 proc sweep_verdicts {log sweep vdd} {
     set blocks [brdyn::measure_blocks $log]
     set fall [dict get $sweep fall]
@@ -113,7 +131,7 @@ proc sweep_verdicts {log sweep vdd} {
             error "no point $name in the sweep log"
         }
         set figures [dict create]
-        foreach measure {top data_middle clock_middle data_slew clock_slew} {
+        foreach measure {top data_middle precharge_middle clock_middle data_slew clock_slew} {
             set value [brdyn::measured [dict get $blocks $name] $measure "point $name of the sweep log"]
             if {$value eq "failed"} {
                 error "measure $measure of point $name failed in the sweep log"
@@ -124,6 +142,11 @@ proc sweep_verdicts {log sweep vdd} {
         set data_middle [dict get $figures data_middle]
         if {abs($clock_middle - $fall) > 0.05e-12 || abs($clock_middle - $data_middle - $u) > 0.05e-12} {
             error "point $name has CLK falling at $clock_middle s and A rising at $data_middle s"
+        }
+        set ramp [expr {$slew / 0.6}]
+        set precharge [expr {[dict get $sweep clock_start] + $ramp / 2.0 - [dict get $figures precharge_middle]}]
+        if {abs($precharge - [dict get $sweep precharge]) > 0.05e-12} {
+            error [format "point %s has a precharge of %.6g s, not %.6g" $name $precharge [dict get $sweep precharge]]
         }
         foreach measure {data_slew clock_slew} {
             if {abs([dict get $figures $measure] - $slew) > 0.05e-12} {
@@ -276,8 +299,10 @@ proc small_log {tops {changes {}}} {
     set lines {}
     foreach u [lrange [sweep_points $small] 0 [llength $tops]-1] top $tops {
         set name [point_name $u]
-        set block [dict create top $top data_middle [expr {400e-12 - $u}] clock_middle 400e-12 \
-            data_slew 18.6e-12 clock_slew 18.6e-12]
+        set fall [dict get $small fall]
+        set precharge_middle [expr {[dict get $small clock_start] + 15.5e-12 - [dict get $small precharge]}]
+        set block [dict create top $top data_middle [expr {$fall - $u}] precharge_middle $precharge_middle \
+            clock_middle $fall data_slew 18.6e-12 clock_slew 18.6e-12]
         if {[dict exists $changes $name]} {
             set block [dict merge $block [dict get $changes $name]]
         }
@@ -318,12 +343,21 @@ test sweep-point-missing {a log that stops before the last point is refused} -bo
 } -returnCodes error -result {no point u44 in the sweep log}
 
 test sweep-edge-inside {A 0.04 ps from its time is taken} -body {
-    named [sweep_verdicts [small_log {0.1 1.2 1.2} {u42 {data_middle 358.04e-12}}] $small 1.2]
+    named [sweep_verdicts [small_log {0.1 1.2 1.2} {u42 {data_middle 658.04e-12}}] $small 1.2]
 } -result {u40 0 u42 1 u44 1}
 
 test sweep-edge-past {A 0.06 ps from its time is refused} -body {
-    sweep_verdicts [small_log {0.1 1.2 1.2} {u42 {data_middle 358.06e-12}}] $small 1.2
+    sweep_verdicts [small_log {0.1 1.2 1.2} {u42 {data_middle 658.06e-12}}] $small 1.2
 } -returnCodes error -match glob -result {point u42 has CLK falling at * and A rising at *}
+
+# The precharge's CLK fall is at 265.5 ps for a 150 ps precharge.
+test sweep-precharge-inside {a precharge 0.04 ps off its length is taken} -body {
+    named [sweep_verdicts [small_log {0.1 1.2 1.2} {u42 {precharge_middle 265.54e-12}}] $small 1.2]
+} -result {u40 0 u42 1 u44 1}
+
+test sweep-precharge-past {a precharge 0.06 ps short is refused} -body {
+    sweep_verdicts [small_log {0.1 1.2 1.2} {u42 {precharge_middle 265.56e-12}}] $small 1.2
+} -returnCodes error -result {point u42 has a precharge of 1.4994e-10 s, not 1.5e-10}
 
 test sweep-slew-past {a CLK ramp 0.06 ps off its slew is refused} -body {
     sweep_verdicts [small_log {0.1 1.2 1.2} {u40 {clock_slew 18.66e-12}}] $small 1.2
@@ -385,6 +419,7 @@ test sweep-setup-falling {a 2 ps sweep of u from 0 to 150 ps finds A's setup_fal
     set slew [expr {[dict get $sweep slew] * 1e9}]
     set slews [list $slew [lindex [brdyn::constraint_slews [brdyn::char_grid tt]] end]]
     set liberty [liberty_setup [file join $repository build lib brdyn_tt_1p20V_25C.lib] $slews]
+    dict set sweep precharge [liberty_precharge [file join $repository build lib brdyn_tt_1p20V_25C.lib] $slews]
     lassign [char_result [file join $repository build char br_dand2_f1 tt constraints.log]] stated step
     check_agreement $liberty $stated
 

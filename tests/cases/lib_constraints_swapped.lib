@@ -1,5 +1,5 @@
 /* Deliberate test bug: on A the setup_rising group is labelled setup_falling with a rise_constraint table, and the setup_falling group setup_rising with a fall_constraint table. */
-/* br_dand2_f1's constraint groups as char first wrote them into the tt Liberty, without its delay, power and capacitance figures. */
+/* br_dand2_f1's constraint groups as char wrote them into the tt Liberty once every constraint bench started from a previous cycle, without its delay, power and capacitance figures. */
 library (brdyn_tt_1p20V_25C) {
   time_unit : "1ns";
   capacitive_load_unit (1,pf);
@@ -22,7 +22,7 @@ library (brdyn_tt_1p20V_25C) {
         rise_constraint (constraint_2x2) {
           index_1 ("0.0186, 2.507");
           index_2 ("0.0186, 2.507");
-          values ("-0.032656, 0.056542", "0.056542, -0.1");
+          values ("-0.025922, 0.056542", "0.056542, -0.1");
         }
       }
       timing () {
@@ -52,7 +52,7 @@ library (brdyn_tt_1p20V_25C) {
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 2.507");
           index_2 ("0.0186, 2.507");
-          values ("-0.025922, 0.056542", "0.017406, -0.1");
+          values ("-0.025922, 0.056542", "0.056542, -0.1");
         }
       }
       timing () {
@@ -82,11 +82,11 @@ library (brdyn_tt_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (width_2) {
           index_1 ("0.0186, 2.507");
-          values ("0.064438, 0.080911");
+          values ("0.056383, 0.080911");
         }
         fall_constraint (width_2) {
           index_1 ("0.0186, 2.507");
-          values ("0.12694, 0.28961");
+          values ("0.1428, 1.255");
         }
       }
     }
