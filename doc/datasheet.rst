@@ -383,9 +383,11 @@ VSS, while it falls in precharge with the source near VDD less a threshold, so t
 is left to remove.
 
 The constraints at a data and CLK slew of 18.6 ps, the first point of each table, with Y loaded by 1 fF,
-from build/char/report_tt.txt and report_ss.txt of the CI run of 2026-12-20 on commit 2a2d0b3. A setup is the time by which the data
-edge's 50% point must precede CLK's, and a hold the time by which it must follow. The raw hold_falling
-from build/char/br_dand2_f1/CORNER/constraints.log is given beside the written zero.
+from build/char/br_dand2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit ff18b4a. Every constraint bench
+starts from a real previous cycle, an evaluate with the whole pull-down on and a precharge of the least
+low width (Timing model rules, section Constraint benches). A setup is the time by which the data edge's
+50% point must precede CLK's, and a hold the time by which it must follow. The raw hold_falling is given
+beside the written zero.
 
 .. list-table::
    :header-rows: 1
@@ -394,17 +396,17 @@ from build/char/br_dand2_f1/CORNER/constraints.log is given beside the written z
      - tt
      - ss
    * - setup_rising, A falling before CLK rises
-     - -32.7 ps
-     - -46.1 ps
-   * - setup_rising, B
      - -25.9 ps
      - -39.4 ps
+   * - setup_rising, B
+     - -25.9 ps
+     - -32.7 ps
    * - hold_falling, A falling after CLK falls
-     - 0 (raw -14.0 ps)
+     - 0 (raw -12.5 ps)
      - 0 (raw -25.4 ps)
    * - hold_falling, B
-     - 0 (raw -19.4 ps)
-     - 0 (raw -23.2 ps)
+     - 0 (raw -22.6 ps)
+     - 0 (raw -31.3 ps)
    * - setup_falling, A rising before CLK falls
      - 52.5 ps
      - 79.8 ps
@@ -412,16 +414,19 @@ from build/char/br_dand2_f1/CORNER/constraints.log is given beside the written z
      - 61.6 ps
      - 88.8 ps
    * - min_pulse_width, CLK high
-     - 64.4 ps
-     - 96.7 ps
+     - 56.4 ps
+     - 88.6 ps
    * - min_pulse_width, CLK low
-     - 126.9 ps
-     - 206.3 ps
+     - 142.8 ps
+     - 222.1 ps
 
 setup_rising is negative because the foot needs part of CLK's edge to turn on, so a data fall may land
-a little after CLK's 50% point. The low phase is about twice the high phase, because the precharge pMOS
-must also charge N1 through A and the slow output nMOS must pull Y under 10% of VDD. At the slowest CLK
-slew (2.507 ns) the widths grow to 80.9 and 289.6 ps at tt. The Timing model rules give the benches.
+a little after CLK's 50% point. The low phase is more than twice the high phase, because the precharge
+pMOS must also charge N1 and N2 through A and B while they stay high, and the slow output nMOS must pull
+Y under 10% of VDD. At the slowest CLK slew (2.507 ns) the widths are 80.9 and 1,255 ps at tt and 242.7
+and 1,545 ps at ss: with A and B high while CLK is low, the foot alone holds the precharge off the
+pull-down, so the low phase must last until the slow CLK is well below the foot's threshold. The Timing
+model rules give the benches.
 
 br_dbuf_f1
 ----------
@@ -586,7 +591,8 @@ reason as in br_dand2_f1.
      - 7.62 fJ
      - 5.95 fJ
 
-Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, from the same run:
+Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, each bench after a real previous
+cycle, from build/char/br_dbuf_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit ff18b4a:
 
 .. list-table::
    :header-rows: 1
@@ -596,19 +602,19 @@ Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, from the sa
      - ss
    * - setup_rising, A falling before CLK rises
      - -25.9 ps
-     - -39.4 ps
+     - -32.7 ps
    * - hold_falling, A falling after CLK falls
-     - 0
-     - 0
+     - 0 (raw -8.1 ps)
+     - 0 (raw -17.9 ps)
    * - setup_falling, A rising before CLK falls
      - 52.5 ps
      - 79.8 ps
    * - min_pulse_width, CLK high
      - 56.4 ps
-     - 88.6 ps
+     - 80.5 ps
    * - min_pulse_width, CLK low
-     - 126.9 ps
-     - 206.3 ps
+     - 142.8 ps
+     - 222.1 ps
 
 br_dor2_f1
 ----------
@@ -803,7 +809,8 @@ Liberty against 201.7 pW of its own. Every ``char`` deck of a domino cell theref
 starting guess (``.nodeset``). The second leakage simulation below reaches every state with CLK high
 from a precharge, so it finds the held solution.
 
-Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, from the same run:
+Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, each bench after a real previous
+cycle, from build/char/br_dor2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit ff18b4a:
 
 .. list-table::
    :header-rows: 1
@@ -812,17 +819,17 @@ Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, from the sa
      - tt
      - ss
    * - setup_rising, A falling before CLK rises
-     - -39.4 ps
-     - -52.9 ps
+     - -32.7 ps
+     - -46.1 ps
    * - setup_rising, B
-     - -39.4 ps
-     - -59.6 ps
+     - -32.7 ps
+     - -46.1 ps
    * - hold_falling, A falling after CLK falls
-     - 0
-     - 0
+     - 0 (raw -21.6 ps)
+     - 0 (raw -15.7 ps)
    * - hold_falling, B
      - 12.7 ps
-     - 0
+     - 0 (raw -17.9 ps)
    * - setup_falling, A rising before CLK falls
      - 70.7 ps
      - 97.9 ps
@@ -831,10 +838,10 @@ Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, from the sa
      - 97.9 ps
    * - min_pulse_width, CLK high
      - 72.5 ps
-     - 112.8 ps
+     - 104.7 ps
    * - min_pulse_width, CLK low
-     - 142.8 ps
-     - 222.1 ps
+     - 158.7 ps
+     - 253.9 ps
 
 Characterisation
 ----------------
@@ -895,18 +902,21 @@ back to its table entry.
 
 The constraint tables of a domino cell are found by bisection. Every point of every table first has
 both ends of its bracket simulated, one that must fail and one that must pass, and then 6 halvings, so
-8 transients a point. Each round of all points is one ngspice session. hold_falling comes last, since
-its pin rises at the setup_falling found at the same point. br_dand2_f1 has 28 points a corner (six
-2 x 2 data tables and two 2-point width tables), so 224 transients. Its last steps range from 1.5 ps
-(hold_falling at the fastest slews) to 74 ps (setup_falling at the slowest).
+8 rounds a point. Each round of all points is one ngspice session. The low phase comes first, since its
+widths are the precharge of every other bench's previous cycle, and hold_falling last, since its pin
+rises at the setup_falling found at the same point. A round of a low-phase point is one transient for
+each data input and each of five places of its fall in the precharge, 10 for br_dand2_f1, and of any
+other point one transient. br_dand2_f1 has 28 points a corner (six 2 x 2 data tables and two 2-point
+width tables), so 368 transients. Its last steps range from 1.5 ps (hold_falling at the fastest slews)
+to 74 ps (setup_falling at the slowest).
 
-In the CI run of 2026-12-21 on commit a8eb0fb, ``char`` ran 805 transients at tt
-and 805 at ss: 26 for br_hsinv_1, 179 for br_dbuf_f1 (16 constraint points) and 300 each for br_dand2_f1
-and br_dor2_f1, every cell with its probe. The two corners together, 1,610 transients, are a fifth of
-the plan's budget of 8,000 for the whole library. Its ngspice sessions took 249.8 s at tt and 260.3 s at
-ss, summed over the cells, which ran two at a time on two cores. In the CI run of 2026-12-21 on commit
-5f5afde the counts were the same, and the test stage ran 251 transients of its own, among them the leakage stand-in's eight, one for each
-cell and corner.
+In the CI run of 2026-12-21 on commit ff18b4a, ``char`` ran 1,157 transients at tt and 1,157 at ss: 26
+for br_hsinv_1, 243 for br_dbuf_f1 (16 constraint points) and 444 each for br_dand2_f1 and br_dor2_f1,
+every cell with its probe. The two corners together, 2,314 transients, are under a third of the plan's
+budget of 8,000 for the whole library. Its ngspice sessions took 373.4 s at tt and 382.3 s at ss, summed
+over the cells, which ran two at a time on two cores, and the test stage ran 427 transients of its own.
+Before the low phase was judged in parts, in the CI run of 2026-12-21 on commit a8eb0fb, ``char`` ran 805
+at each corner.
 
 The arcs check of ``signoff run signoff/brdyn.toml`` in that run simulated every delay, slew,
 capacitance, leakage and energy table again, at one grid point and at each sharp bend, and all 209 of its
@@ -914,8 +924,8 @@ items passed: delays and slews within 5% or 2 ps, pin capacitance, leakage and e
 1.35. It notes the constraints of br_dbuf_f1, br_dand2_f1 and br_dor2_f1 as not simulated, because no
 allowed input sequence shows them. The project's own test
 re-simulates them instead (Timing model rules, section Constraint benches), and ``sweep-setup-falling``
-(tests/sweep.test) checks A's setup_falling at the fastest slews with a 2 ps sweep of its own, which found
-50 ps against the 52.5 ps written.
+(tests/sweep.test) checks A's setup_falling at the fastest slews with a 2 ps sweep of its own, after the
+same previous cycle, which found 52 ps against the 52.5 ps written in the CI run on commit ff18b4a.
 
 Chain4 sizing sweep
 -------------------

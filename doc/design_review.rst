@@ -119,8 +119,9 @@ is open, and it stands in signoff/pending until that step exists and passes.
      - Partly: the CI run of 2026-12-20 on commit 2a2d0b3 under ``taskset -c 0,1`` with an empty HOME ended in
        581 s of stages, and ``char`` of both cells took 326 transients at each corner, 224 of them for
        br_dand2_f1's constraint tables. In the CI run of 2026-12-21 on commit a8eb0fb, with br_dbuf_f1 and
-       br_dor2_f1 added, ``char`` took 805 transients at each corner. Open until the benches and the other cells
-       run in CI (plan:ci:budget).
+       br_dor2_f1 added, ``char`` took 805 transients at each corner, and in the CI run of 2026-12-21 on commit
+       ff18b4a, with the low phase judged in parts (R13), 1,157, 399 s for the whole ``all`` stage. Open until
+       the benches and the other cells run in CI (plan:ci:budget).
    * - B2
      - Against the kit chain the 4-deep ratio stayed at 0.82 to 0.91 at tt with 1 fF of wiring on X and Y, whatever
        the stack and foot, and br_hsinv_1 switches only 36 mV above sg13g2_inv_1 (the plan review's estimates,
@@ -246,8 +247,9 @@ a later part stands in signoff/pending under its key.
      - The CI stage table. In the run of 2026-12-20 on commit 2a2d0b3, ``char`` of br_hsinv_1 and br_dand2_f1 took
        326 transients at each corner, constraint tables included, 157.7 s (tt) and 165.1 s (ss) of ngspice, 652 of
        the 8,000 for both corners. In the run of 2026-12-21 on commit a8eb0fb, with br_dbuf_f1 and br_dor2_f1
-       added, it took 805 at each corner, 249.8 s and 260.3 s, 1,610 of the 8,000 (brdyn datasheet, section
-       Characterisation).
+       added, it took 805 at each corner, 249.8 s and 260.3 s, 1,610 of the 8,000. In the CI run of 2026-12-21
+       on commit ff18b4a, with the low phase judged in parts (R13), it took 1,157 at each corner, 373.4 s and
+       382.3 s, 2,314 of the 8,000 (brdyn datasheet, section Characterisation).
    * - R7
      - A kit flop driving A of a domino AND2 passes hold in OpenSTA by +1.172 ns at tt and +1.263 ns at ss without
        sdc/brdyn.sdc (``sta-flop-bare-tt`` and ``sta-flop-bare-ss``, tests/sta.test). The plan review's estimate
@@ -315,6 +317,28 @@ a later part stands in signoff/pending under its key.
        internal nodes of br_dand2_f1 sit near 0.69 and 0.66 V at ss instead of 0.89 and 0.86 V, and four
        setup_rising points at ss let the data fall up to 7.8 ps too late.
      - medium
-     - Every constraint bench starts with an evaluate that turns the whole pull-down on and a precharge of
-       the cell's least low width.
-     - open: plan:review2:13
+     - Every constraint bench starts with CLK and every data input high, where an evaluate with the whole
+       pull-down on ends, then a precharge of the cell's least low width at its CLK slew, which ``char``
+       now finds first (Timing model rules, section Constraint benches). Building it showed that the
+       low phase's own bench gave too short a width for such a cycle, in two ways. It let the input next
+       to the foot fall before CLK fell: after its width, 206.3 ps at ss and the fastest slews, a
+       setup_rising bench of br_dand2_f1 with A and B high through the precharge still had Y at 0.140 V,
+       13% of VDD, at CLK's rise. And judged on Y alone at the slowest CLK slew, with the inputs falling
+       late, its width of 917 ps was a runt after which X did not recharge with A high, so that
+       setup_rising came out at +370 ps (``char br_dand2_f1 -corners ss`` on the working tree of
+       2026-12-21 before commit ff18b4a). The low phase is now judged with every input high through the
+       precharge, each falling in turn at five shares of it, and with X past 90% of VDD while the whole
+       pull-down is on. The widths grew: br_dand2_f1 at ss from 206.3 to 222.1 ps at the fastest CLK
+       slew and from 627 to 1,545 ps at the slowest.
+     - ``previous-cycle-ss`` (tests/constraints.test), in the CI run of 2026-12-21 on commit ff18b4a: at
+       setup_rising A (0, 0) of br_dand2_f1, N1 and N2 are at 0.575 and 0.536 V where CLK starts to
+       rise, against 0.893 and 0.860 V from the operating point; a ten-step bisection of ``char``'s bench
+       finds -42.8 ps, against -49.1 ps started from the operating point, and the stated -39.4 ps is
+       within one bisection step above it. ``recheck-built-*`` and ``sweep-setup-falling``
+       (tests/sweep.test) use the same previous cycle, and ``low-shares-dor2-ss`` shows a fall a quarter
+       of the way into the low phase leaving Y higher than one at its end. Against the boundaries found
+       after a full precharge by the re-simulation that the issue 'Constraint benches start from a real
+       previous cycle (R13)' reports, the committed ss setup_rising of br_dand2_f1 is -39.4 ps against
+       -45.8 ps for A (0, 0), -21.7 against -53.1 ps for A (0, 1), -32.7 against -37.3 ps for B (0, 0)
+       and -100.0 against -132.6 ps for B (1, 0), each above by less than its last bisection step (6.7,
+       39.1, 6.7 and 39.1 ps).

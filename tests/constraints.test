@@ -154,6 +154,28 @@ test verdict-two-second {a bench that breaks its second bound only fails} -body 
     low_verdict 1.08 0.1201
 } -result 0
 
+# A bench of two parts, each with a bound from below on peak and one from above on x_top.
+proc worst {first second} {
+    set verdict [list [brdyn::verdict_of peak below 1.2 10] [brdyn::verdict_of x_top above 1.2 90]]
+    set bench [dict create name p parts [list [dict create name p#0 verdict $verdict] [dict create name p#1 verdict $verdict]]]
+    set text "== point p#0\npeak = [lindex $first 0]\nx_top = [lindex $first 1]\n"
+    append text "== point p#1\npeak = [lindex $second 0]\nx_top = [lindex $second 1]\n"
+    set blocks [brdyn::measure_blocks $text]
+    return [list [brdyn::bench_worst $bench $blocks here] [brdyn::bench_passed $bench $blocks here]]
+}
+
+test worst-first {the largest peak and least x_top are taken when both are in the first part} -body {
+    worst {0.11 1.09} {0.05 1.15}
+} -result {{peak 0.11 x_top 1.09} 1}
+
+test worst-second {the largest peak and least x_top are taken when both are in the second part} -body {
+    worst {0.05 1.15} {0.11 1.09}
+} -result {{peak 0.11 x_top 1.09} 1}
+
+test worst-split {each measure's worst is taken from the part that holds it, and either part can fail the bench} -body {
+    worst {0.13 1.15} {0.05 1.07}
+} -result {{peak 0.13 x_top 1.07} 0}
+
 test verdict-failed-measure {a measure ngspice could not take is an error, not a verdict} -body {
     set bench [dict create name p verdict [list [brdyn::verdict_of peak below 1.2 10]]]
     brdyn::bench_passed $bench [brdyn::measure_blocks "== point p\nmeas tran peak max v(y) failed!\n"] here
