@@ -329,7 +329,11 @@ a later part stands in signoff/pending under its key.
        2026-12-21 before commit ff18b4a). The low phase is now judged with every input high through the
        precharge, each falling in turn at five shares of it, and with X past 90% of VDD while the whole
        pull-down is on. The widths grew: br_dand2_f1 at ss from 206.3 to 222.1 ps at the fastest CLK
-       slew and from 627 to 1,545 ps at the slowest.
+       slew and from 627 to 1,545 ps at the slowest. The rule leaves one case open: after a clock held
+       low, the stack holds its operating-point charge, and at ss br_dand2_f1 then misses its stated
+       high phase and B's setup_falling at (1, 0) (known misses ``long-precharge-high-ss`` and
+       ``long-precharge-setup-falling-ss``, open as plan:bench:long_precharge). hold_falling, which
+       also needs Y to rise, was not tried there.
      - ``previous-cycle-ss`` (tests/constraints.test), in the CI run of 2026-12-21 on commit ff18b4a: at
        setup_rising A (0, 0) of br_dand2_f1, N1 and N2 are at 0.575 and 0.536 V where CLK starts to
        rise, against 0.893 and 0.860 V from the operating point; a ten-step bisection of ``char``'s bench

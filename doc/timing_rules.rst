@@ -81,6 +81,11 @@ last until CLK is well below the foot's threshold. Without the bound, a least lo
 CLK slew was a runt that left X low with the inputs high, and every bench after it judged a cell that
 had not precharged. The design review (finding R13) gives the figures.
 
+A precharge longer than the least low width is not covered by the figures of the benches that need Y
+to rise. After a clock held low, the stack holds its operating-point charge, and at ss br_dand2_f1 then
+misses its stated high phase and B's setup_falling at (1, 0) (tests ``long-precharge-high-ss`` and
+``long-precharge-setup-falling-ss``, known misses, open in signoff/pending as plan:bench:long_precharge).
+
 A pulse narrower than its edges is cut where its rising and falling ramps meet, so a short width is a
 runt, as it would be on a wire. Y is judged from CLK's rise at 50%; before it, Y still falls from the
 previous cycle, in the same way in every bench of a search.

@@ -596,4 +596,55 @@ test low-shares-dor2-ss {at ss the stated low phase holds in every part, and an 
     list $passed [expr {[string index [lindex $worst 0] end] < 4 ? "earlier" : "last: $worst"}]
 } -result {1 earlier}
 
+# LONG PRECHARGE
+# A clock held low for a long time, as a gated clock is, leaves the stack of br_dand2_f1 charged to its
+# operating point, above where a least low width leaves it. The high phase and setup_falling are taken
+# after the least low width, as the plan's rule says; here the same benches start instead from the
+# operating point with CLK low, at ss, at the stated value, and must still pass.
+
+proc long_precharge {kind pin i j} {
+    global dand2 repository
+    set corner ss
+    set vdd [dict get [brdyn::corner $corner] vdd]
+    set info [brdyn::constraint_info $dand2 [brdyn::char_grid $corner]]
+    set text [brdyn::read_file [built_liberty $corner]]
+    set info [brdyn::with_precharge $info [brdyn::liberty_precharge $text br_dand2_f1 $info]]
+    set rows [brdyn::table_rows $kind [brdyn::liberty_constraint $text br_dand2_f1 $info $kind $pin]]
+    set stated [lindex $rows $i $j]
+    set search [brdyn::constraint_search $info $kind $pin $i $j]
+    set bench [brdyn::constraint_bench $info $vdd $search [expr {$stated * 1e-9}] long]
+    set clock [dict get $bench sources CLK]
+    set ramp [dict get $search clock_ramp]
+    set fall [expr {[dict get $clock t3] + [dict get $clock r3] / 2.0}]
+    dict set bench sources CLK [brdyn::runt_pulse 0 $vdd [dict get $bench rise] $ramp $fall $ramp]
+    foreach other [dict get $info data] {
+        if {$other ne $pin} {
+            dict set bench sources $other [brdyn::steady $vdd]
+        }
+    }
+    if {$kind eq "setup_falling"} {
+        set source [dict get $bench sources $pin]
+        dict set bench sources $pin [brdyn::one_edge 0 $vdd [expr {[dict get $source t2] + [dict get $source r2] / 2.0}] \
+            [dict get $search data_ramp]]
+    }
+    set folder [file join $repository build test long_precharge_${kind}_$pin]
+    brdyn::fresh_folder build test long_precharge_${kind}_$pin
+    brdyn::spice_folder $folder $corner
+    set blocks [brdyn::run_benches $folder long br_dand2_f1 $info [brdyn::path build extracted br_dand2_f1.spice] \
+        $vdd [list $bench]]
+    return [list $stated [brdyn::bench_passed $bench $blocks long] [format %.4f [brdyn::figure $blocks long top long]]]
+}
+
+test long-precharge-high-ss {at ss the stated high phase still discharges X after a long precharge} -body {
+    lassign [long_precharge width_high CLK 0 0] stated passed top
+    puts "long-precharge-high-ss: high phase $stated ns, Y reaches $top V"
+    set passed
+} -result 1
+
+test long-precharge-setup-falling-ss {at ss the stated setup_falling of B still evaluates after a long precharge} -body {
+    lassign [long_precharge setup_falling B 1 0] stated passed top
+    puts "long-precharge-setup-falling-ss: setup_falling $stated ns, Y reaches $top V"
+    set passed
+} -result 1
+
 cleanupTests
