@@ -495,8 +495,8 @@ test width-low-window {a low phase too short for X's window before the late fall
 
 # At ss, setup_rising on A at the fastest slews, with char's bench after its previous cycle and with the
 # same bench started from the operating point of CLK low and both inputs high. The nodes are read where
-# CLK starts its rise under test, before the data fall, and both benches are bisected together ten
-# times from char's bracket.
+# CLK starts its rise under test, in the benches of the bracket's failing end, where A falls after it,
+# and both benches are bisected together ten times from char's bracket.
 proc previous_cycle {corner} {
     global dand2 repository
     set vdd [dict get [brdyn::corner $corner] vdd]
@@ -539,8 +539,12 @@ proc previous_cycle {corner} {
                 if {$passed != ($value == [lindex [dict get $ends $history] 0])} {
                     error "the $history bench's bracket end at $value s did not give its verdict"
                 }
-                foreach node {n1 n2} {
-                    dict set nodes $history $node [brdyn::figure $blocks [dict get $bench name] $node round_0]
+
+                # the failing end lets the data fall after CLK's rise, so its nodes are the cycle's alone
+                if {$value == [lindex [dict get $ends $history] 1]} {
+                    foreach node {n1 n2} {
+                        dict set nodes $history $node [brdyn::figure $blocks [dict get $bench name] $node round_0]
+                    }
                 }
                 continue
             }
