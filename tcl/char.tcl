@@ -161,7 +161,8 @@ proc brdyn::char_grid {corner} {
 # SOURCES
 
 # An input as a PWL of three edges: level v0, then an edge at t1 of full ramp r1 to v1, at t2 of r2 to
-# v2 and at t3 of r3 to v3. Edges a source does not use keep its level, a second apart.
+# v2 and at t3 of r3 to v3. A steady source keeps its level through edges at 1, 2 and 3 ns; a pulse
+# keeps its last level through a third edge a second after its second.
 proc brdyn::steady {level} {
     return [dict create v0 $level v1 $level v2 $level v3 $level t1 1e-9 r1 1e-12 t2 2e-9 r2 1e-12 \
         t3 3e-9 r3 1e-12]
