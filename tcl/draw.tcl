@@ -18,6 +18,9 @@ namespace eval draw {
     variable m1_end 0.05            ;# Metal1 past Cont on two opposite sides
     variable m1_area 0.09
     variable rail_space 0.22        ;# M1.e beside the 0.44 um rails
+    variable landing {0.21 0.29}    ;# Metal1 of a Via1, V1.c1 past a 0.19 um cut
+    variable pin_width 0.26
+    variable edge_space 0.09        ;# half of M1.b, from each side of the cell
 
     # ROW TEMPLATE, um
     variable site 0.48
@@ -957,14 +960,14 @@ proc draw::close_notch {net pad} {
 
 # Picks the site-grid x nearest the gates where the pin, its poly pad and the bar to the gates keep
 # clear of other nets, or with off_grid set any 0.01 um step after the grid; a pin under the X track
-# is cut short if it keeps the area of M1.d.
+# is cut short if it still holds a Via1 landing.
 proc draw::pin {net gate_list cont_y bar} {
     variable width
     variable site
-    variable m1
+    variable pin_width
+    variable landing
     variable m1_end
     variable m1_space
-    variable m1_area
     variable cont
     variable enclosure
     variable poly_space
@@ -1008,8 +1011,8 @@ proc draw::pin {net gate_list cont_y bar} {
         }
         set pin_box {}
         foreach top [list $level(pin_top) $level(short_pin_top)] {
-            set box [list [expr {$x - $m1 / 2}] [expr {$cont_y - $m1_end}] [expr {$x + $m1 / 2}] $top]
-            if {($top - [lindex $box 1]) * $m1 >= $m1_area && [clear_of $m1_shapes $net $box $m1_space]} {
+            set box [list [expr {$x - $pin_width / 2}] [expr {$cont_y - $m1_end}] [expr {$x + $pin_width / 2}] $top]
+            if {$top - [lindex $box 1] >= [lindex $landing 1] - 1e-6 && [clear_of $m1_shapes $net $box $m1_space]} {
                 set pin_box $box
                 break
             }
@@ -1043,6 +1046,83 @@ proc draw::pins {} {
             poly $net(clock) [dict get $gate x1] [lindex [dict get $gate range] 1] [dict get $gate x2] $top
         }
     }
+}
+
+# Gives the output a Via1 landing where none of its Metal1 holds one: a whole strip widened first,
+# centred or grown to either side, then a piece of it the landing's length.
+proc draw::output_landing {} {
+    variable m1_shapes
+    variable net
+    variable landing
+    variable pin_width
+    variable m1_space
+    variable width
+    variable edge_space
+    variable grid
+    lassign $landing short long
+    set own [lsearch -all -inline -index 0 -exact $m1_shapes $net(Y)]
+    foreach shape $own {
+        lassign $shape node x1 y1 x2 y2
+        set along [expr {max($x2 - $x1, $y2 - $y1)}]
+        set across [expr {min($x2 - $x1, $y2 - $y1)}]
+        if {$across >= $short - 1e-6 && $along >= $long - 1e-6} {
+            return
+        }
+    }
+
+    set whole {}
+    set pieces {}
+    foreach shape $own {
+        lassign $shape node x1 y1 x2 y2
+        set upright [expr {$y2 - $y1 >= $x2 - $x1}]
+        if {!$upright} {
+            lassign [list $x1 $y1 $x2 $y2] y1 x1 y2 x2
+        }
+        if {$y2 - $y1 < $long - 1e-6} {
+            continue
+        }
+        set grow [expr {$pin_width - ($x2 - $x1)}]
+        foreach left [list [expr {$x1 - $grow / 2}] [expr {$x1 - $grow}] $x1] {
+            set right [expr {$left + $pin_width}]
+            lappend whole [list $upright $left $y1 $right $y2]
+            for {set bottom $y1} {$bottom + $long <= $y2 + 1e-6} {set bottom [expr {$bottom + 10 * $grid}]} {
+                lappend pieces [list $upright $left $bottom $right [expr {$bottom + $long}]]
+            }
+            lappend pieces [list $upright $left [expr {$y2 - $long}] $right $y2]
+        }
+    }
+    foreach candidate [concat $whole $pieces] {
+        lassign $candidate upright x1 y1 x2 y2
+        set box [list $x1 $y1 $x2 $y2]
+        if {!$upright} {
+            set box [list $y1 $x1 $y2 $x2]
+        }
+        lassign $box bx1 by1 bx2 by2
+        if {$bx1 < $edge_space - 1e-6 || $bx2 > $width - $edge_space + 1e-6} {
+            continue
+        }
+        if {![clear_of $m1_shapes $net(Y) $box $m1_space] || ![notch_free $net(Y) $box]} {
+            continue
+        }
+        metal $net(Y) {*}$box
+        return
+    }
+    error "no Via1 landing for $net(Y)"
+}
+
+# A new shape must touch or keep clear of every shape of its own net.
+proc draw::notch_free {node box} {
+    variable m1_shapes
+    variable m1_space
+    lassign $box bx1 by1 bx2 by2
+    foreach shape [lsearch -all -inline -index 0 -exact $m1_shapes $node] {
+        lassign $shape other ax1 ay1 ax2 ay2
+        if {![touching $box [lrange $shape 1 4]]
+                && hypot(max($bx1 - $ax2, $ax1 - $bx2, 0.0), max($by1 - $ay2, $ay1 - $by2, 0.0)) < $m1_space - 1e-6} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # LABELS AND PORTS
@@ -1145,6 +1225,7 @@ proc draw::layout {sites n_x0 p_x0 high clock_high dry} {
     set keeper [pmos_wiring]
     crossings
     pins
+    output_landing
     crossings
     return $keeper
 }

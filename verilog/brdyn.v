@@ -41,9 +41,9 @@ module br_dbuf_f1 (A, CLK, Y);
 
   // Delays at input slew 0.216 ns and load 0.004162 pF
   specify
-    (posedge CLK => (Y : CLK))   = 0.091874;
-    (negedge CLK => (Y : CLK))   = 0.2003;
-    (posedge A => (Y : A))       = 0.10653;
+    (posedge CLK => (Y : CLK))   = 0.092003;
+    (negedge CLK => (Y : CLK))   = 0.20108;
+    (posedge A => (Y : A))       = 0.10589;
   endspecify
 endmodule
 `endcelldefine
@@ -79,10 +79,10 @@ module br_dand2_f1 (A, B, CLK, Y);
 
   // Delays at input slew 0.216 ns and load 0.004162 pF
   specify
-    (posedge CLK => (Y : CLK))   = 0.092022;
-    (negedge CLK => (Y : CLK))   = 0.20046;
-    (posedge A => (Y : A))       = 0.092375;
-    (posedge B => (Y : B))       = 0.10528;
+    (posedge CLK => (Y : CLK))   = 0.092535;
+    (negedge CLK => (Y : CLK))   = 0.2014;
+    (posedge A => (Y : A))       = 0.093193;
+    (posedge B => (Y : B))       = 0.1059;
   endspecify
 endmodule
 `endcelldefine
@@ -118,10 +118,10 @@ module br_dor2_f1 (A, B, CLK, Y);
 
   // Delays at input slew 0.216 ns and load 0.004162 pF
   specify
-    (posedge CLK => (Y : CLK))   = 0.13023;
-    (negedge CLK => (Y : CLK))   = 0.20738;
-    (posedge A => (Y : A))       = 0.12208;
-    (posedge B => (Y : B))       = 0.12101;
+    (posedge CLK => (Y : CLK))   = 0.12509;
+    (negedge CLK => (Y : CLK))   = 0.20186;
+    (posedge A => (Y : A))       = 0.11714;
+    (posedge B => (Y : B))       = 0.11719;
   endspecify
 endmodule
 `endcelldefine

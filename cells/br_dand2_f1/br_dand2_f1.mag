@@ -302,21 +302,27 @@ rect 44 274 76 546
 rect 512 546 684 556
 rect 480 514 512 524
 rect 768 546 778 578
-rect 810 550 1108 578
+rect 810 550 1118 578
 rect 810 546 974 550
 rect 684 510 716 524
-rect 1006 546 1108 550
-rect 176 352 208 510
-rect 176 310 208 320
-rect 368 352 400 510
-rect 560 414 592 510
+rect 1006 546 1118 550
+rect 166 352 218 510
+rect 166 320 176 352
+rect 208 320 218 352
+rect 166 310 218 320
+rect 358 352 410 510
+rect 550 414 602 510
 rect 684 478 904 510
-rect 560 372 592 382
+rect 550 382 560 414
+rect 592 382 602 414
+rect 550 372 602 382
 rect 872 406 904 478
 rect 974 482 1006 518
 rect 974 440 1006 450
 rect 872 364 904 374
-rect 368 310 400 320
+rect 358 320 368 352
+rect 400 320 410 352
+rect 358 310 410 320
 rect 44 242 146 274
 rect 178 242 188 274
 rect 340 242 350 274
@@ -334,7 +340,7 @@ rect 850 206 902 242
 rect 850 174 860 206
 rect 892 174 902 206
 rect 146 164 178 174
-rect 1076 142 1108 546
+rect 1066 142 1118 546
 rect 34 110 44 142
 rect 76 120 86 142
 rect 238 120 248 142
@@ -353,7 +359,9 @@ rect 748 44 800 110
 rect 952 110 962 142
 rect 994 110 1004 142
 rect 952 44 1004 110
-rect 1076 100 1108 110
+rect 1066 110 1076 142
+rect 1108 110 1118 142
+rect 1066 100 1118 110
 rect 0 16 1152 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -373,13 +381,13 @@ use brdyn_tpl_12  template ../../build/template
 transform 1 0 0 0 1 0
 box 0 0 1 1
 << labels >>
-flabel metal1 176 310 208 510 0 FreeSans 160 0 0 0 A
+flabel metal1 166 310 218 510 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 368 310 400 510 0 FreeSans 160 0 0 0 B
+flabel metal1 358 310 410 510 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel metal1 560 372 592 510 0 FreeSans 160 0 0 0 CLK
+flabel metal1 550 372 602 510 0 FreeSans 160 0 0 0 CLK
 port 3 nsew signal input
-flabel metal1 1076 100 1108 578 0 FreeSans 160 0 0 0 Y
+flabel metal1 1066 100 1118 578 0 FreeSans 160 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 0 712 1152 800 0 FreeSans 160 0 0 0 VDD
 port 5 nsew power bidirectional

@@ -13,10 +13,10 @@ rect 314 96 340 288
 rect 416 96 442 288
 rect 626 96 652 126
 << pmos >>
-rect 240 480 266 660
-rect 348 630 448 660
-rect 530 436 556 660
-rect 632 436 658 660
+rect 260 480 286 660
+rect 368 630 468 660
+rect 550 436 576 660
+rect 652 436 678 660
 << ndiff >>
 rect 42 274 110 288
 rect 42 242 56 274
@@ -58,37 +58,37 @@ rect 652 110 680 126
 rect 712 110 726 142
 rect 652 96 726 110
 << pdiff >>
-rect 172 646 240 660
-rect 172 614 186 646
-rect 218 614 240 646
-rect 172 480 240 614
-rect 266 630 348 660
-rect 448 646 530 660
-rect 448 630 476 646
-rect 266 594 334 630
-rect 266 562 288 594
-rect 320 562 334 594
-rect 266 526 334 562
-rect 462 614 476 630
-rect 508 614 530 646
-rect 266 494 288 526
-rect 320 494 334 526
-rect 266 480 334 494
-rect 462 436 530 614
-rect 556 618 632 660
-rect 556 586 578 618
-rect 610 586 632 618
-rect 556 550 632 586
-rect 556 518 578 550
-rect 610 518 632 550
-rect 556 482 632 518
-rect 556 450 578 482
-rect 610 450 632 482
-rect 556 436 632 450
-rect 658 646 726 660
-rect 658 614 680 646
-rect 712 614 726 646
-rect 658 436 726 614
+rect 192 646 260 660
+rect 192 614 206 646
+rect 238 614 260 646
+rect 192 480 260 614
+rect 286 630 368 660
+rect 468 646 550 660
+rect 468 630 496 646
+rect 286 594 354 630
+rect 286 562 308 594
+rect 340 562 354 594
+rect 286 526 354 562
+rect 482 614 496 630
+rect 528 614 550 646
+rect 286 494 308 526
+rect 340 494 354 526
+rect 286 480 354 494
+rect 482 436 550 614
+rect 576 618 652 660
+rect 576 586 598 618
+rect 630 586 652 618
+rect 576 550 652 586
+rect 576 518 598 550
+rect 630 518 652 550
+rect 576 482 652 518
+rect 576 450 598 482
+rect 630 450 652 482
+rect 576 436 652 450
+rect 678 646 746 660
+rect 678 614 700 646
+rect 732 614 746 646
+rect 678 436 746 614
 << ndiffc >>
 rect 56 242 88 274
 rect 56 174 88 206
@@ -101,14 +101,14 @@ rect 464 110 496 142
 rect 566 110 598 142
 rect 680 110 712 142
 << pdiffc >>
-rect 186 614 218 646
-rect 288 562 320 594
-rect 476 614 508 646
-rect 288 494 320 526
-rect 578 586 610 618
-rect 578 518 610 550
-rect 578 450 610 482
-rect 680 614 712 646
+rect 206 614 238 646
+rect 308 562 340 594
+rect 496 614 528 646
+rect 308 494 340 526
+rect 598 586 630 618
+rect 598 518 630 550
+rect 598 450 630 482
+rect 700 614 732 646
 << psubdiff >>
 rect 0 16 768 30
 rect 0 -16 32 16
@@ -152,32 +152,33 @@ rect 512 740 544 772
 rect 608 740 640 772
 rect 704 740 736 772
 << poly >>
-rect 240 660 266 696
-rect 348 660 448 696
-rect 530 660 556 696
-rect 632 660 658 696
-rect 348 578 448 630
-rect 348 546 382 578
-rect 414 546 448 578
-rect 348 532 448 546
-rect 240 428 266 480
-rect 206 414 266 428
-rect 530 420 556 436
-rect 632 420 658 436
-rect 206 382 220 414
-rect 252 394 266 414
-rect 462 406 658 420
-rect 252 382 340 394
-rect 206 368 340 382
-rect 110 352 170 366
-rect 110 320 124 352
-rect 156 320 170 352
-rect 110 306 170 320
+rect 260 660 286 696
+rect 368 660 468 696
+rect 550 660 576 696
+rect 652 660 678 696
+rect 368 578 468 630
+rect 368 546 402 578
+rect 434 546 468 578
+rect 368 532 468 546
+rect 260 428 286 480
+rect 258 414 318 428
+rect 550 420 576 436
+rect 652 420 678 436
+rect 258 382 272 414
+rect 304 394 318 414
+rect 482 406 678 420
+rect 304 382 340 394
+rect 258 368 340 382
+rect 136 352 222 366
+rect 136 332 176 352
+rect 110 320 176 332
+rect 208 320 222 352
+rect 110 306 222 320
 rect 110 288 136 306
 rect 314 288 340 368
-rect 462 374 476 406
-rect 508 374 658 406
-rect 462 360 658 374
+rect 482 374 496 406
+rect 528 374 678 406
+rect 482 360 678 374
 rect 416 288 442 324
 rect 626 126 652 360
 rect 110 60 136 96
@@ -186,10 +187,10 @@ rect 416 70 442 96
 rect 314 44 442 70
 rect 626 60 652 96
 << polycont >>
-rect 382 546 414 578
-rect 220 382 252 414
-rect 124 320 156 352
-rect 476 374 508 406
+rect 402 546 434 578
+rect 272 382 304 414
+rect 176 320 208 352
+rect 496 374 528 406
 << metal1 >>
 rect 0 772 768 800
 rect 0 740 32 772
@@ -202,37 +203,41 @@ rect 544 740 608 772
 rect 640 740 704 772
 rect 736 740 768 772
 rect 0 712 768 740
-rect 176 646 228 712
-rect 176 614 186 646
-rect 218 614 228 646
-rect 466 646 518 712
-rect 466 614 476 646
-rect 508 614 518 646
-rect 670 646 722 712
-rect 578 618 610 628
-rect 288 594 320 604
-rect 56 562 288 578
-rect 670 614 680 646
-rect 712 614 722 646
-rect 578 578 610 586
-rect 56 546 320 562
-rect 372 546 382 578
-rect 414 550 610 578
-rect 414 546 578 550
+rect 196 646 248 712
+rect 196 614 206 646
+rect 238 614 248 646
+rect 486 646 538 712
+rect 486 614 496 646
+rect 528 614 538 646
+rect 690 646 742 712
+rect 598 618 630 628
+rect 308 594 340 604
+rect 56 562 308 578
+rect 690 614 700 646
+rect 732 614 742 646
+rect 598 578 630 586
+rect 56 546 340 562
+rect 392 546 402 578
+rect 434 550 630 578
+rect 434 546 598 550
 rect 56 274 88 546
-rect 288 526 320 546
-rect 124 352 156 510
-rect 220 414 252 510
-rect 566 518 578 546
-rect 320 494 508 510
-rect 288 478 508 494
-rect 220 372 252 382
-rect 476 406 508 478
-rect 476 364 508 374
-rect 566 482 610 518
-rect 566 450 578 482
-rect 566 440 610 450
-rect 124 310 156 320
+rect 308 526 340 546
+rect 166 352 218 510
+rect 566 518 598 546
+rect 340 494 528 510
+rect 308 478 528 494
+rect 262 414 314 442
+rect 262 382 272 414
+rect 304 382 314 414
+rect 262 372 314 382
+rect 496 406 528 478
+rect 496 364 528 374
+rect 566 482 630 518
+rect 566 450 598 482
+rect 566 440 630 450
+rect 166 320 176 352
+rect 208 320 218 352
+rect 166 310 218 320
 rect 88 242 98 274
 rect 148 242 158 274
 rect 190 242 362 274
@@ -245,14 +250,15 @@ rect 352 206 404 242
 rect 352 174 362 206
 rect 394 174 404 206
 rect 56 164 88 174
-rect 566 142 598 440
+rect 566 142 618 440
 rect 250 110 260 142
 rect 292 110 302 142
 rect 250 44 302 110
 rect 454 110 464 142
 rect 496 110 506 142
 rect 454 44 506 110
-rect 566 100 598 110
+rect 598 110 618 142
+rect 566 100 618 110
 rect 670 110 680 142
 rect 712 110 722 142
 rect 670 44 722 110
@@ -271,11 +277,11 @@ use brdyn_tpl_8  template ../../build/template
 transform 1 0 0 0 1 0
 box 0 0 1 1
 << labels >>
-flabel metal1 124 310 156 510 0 FreeSans 160 0 0 0 A
+flabel metal1 166 310 218 510 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 220 372 252 510 0 FreeSans 160 0 0 0 CLK
+flabel metal1 262 372 314 442 0 FreeSans 160 0 0 0 CLK
 port 2 nsew signal input
-flabel metal1 566 100 598 578 0 FreeSans 160 0 0 0 Y
+flabel metal1 566 100 618 578 0 FreeSans 160 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 0 712 768 800 0 FreeSans 160 0 0 0 VDD
 port 4 nsew power bidirectional

@@ -8,116 +8,93 @@ rect -2000 -2044 2960 -1650
 << nwell >>
 rect -48 350 1008 834
 << nmos >>
-rect 155 96 181 288
-rect 359 96 385 288
-rect 563 96 589 288
-rect 773 96 799 126
+rect 345 96 371 288
+rect 447 96 473 288
+rect 549 96 575 288
+rect 657 96 683 126
 << pmos >>
-rect 410 480 436 660
-rect 518 630 618 660
-rect 700 436 726 660
-rect 802 436 828 660
+rect 390 480 416 660
+rect 498 630 598 660
+rect 680 436 706 660
+rect 782 436 808 660
 << ndiff >>
-rect 87 274 155 288
-rect 87 242 101 274
-rect 133 242 155 274
-rect 87 206 155 242
-rect 87 174 101 206
-rect 133 174 155 206
-rect 87 96 155 174
-rect 181 142 249 288
-rect 181 110 203 142
-rect 235 110 249 142
-rect 181 96 249 110
-rect 291 274 359 288
-rect 291 242 305 274
-rect 337 242 359 274
-rect 291 206 359 242
-rect 291 174 305 206
-rect 337 174 359 206
-rect 291 96 359 174
-rect 385 210 453 288
-rect 385 178 407 210
-rect 439 178 453 210
-rect 385 142 453 178
-rect 385 110 407 142
-rect 439 110 453 142
-rect 385 96 453 110
-rect 495 142 563 288
-rect 495 110 509 142
-rect 541 110 563 142
-rect 495 96 563 110
-rect 589 274 657 288
-rect 589 242 611 274
-rect 643 242 657 274
-rect 589 206 657 242
-rect 589 174 611 206
-rect 643 174 657 206
-rect 589 96 657 174
-rect 699 142 759 156
-rect 699 110 713 142
-rect 745 126 759 142
-rect 813 142 873 156
-rect 813 126 827 142
-rect 745 110 773 126
-rect 699 96 773 110
-rect 799 110 827 126
-rect 859 110 873 142
-rect 799 96 873 110
+rect 277 142 345 288
+rect 277 110 291 142
+rect 323 110 345 142
+rect 277 96 345 110
+rect 371 274 447 288
+rect 371 242 393 274
+rect 425 242 447 274
+rect 371 206 447 242
+rect 371 174 393 206
+rect 425 174 447 206
+rect 371 96 447 174
+rect 473 210 549 288
+rect 473 178 495 210
+rect 527 178 549 210
+rect 473 142 549 178
+rect 473 110 495 142
+rect 527 110 549 142
+rect 473 96 549 110
+rect 575 142 643 288
+rect 575 110 597 142
+rect 629 126 643 142
+rect 697 142 757 156
+rect 697 126 711 142
+rect 629 110 657 126
+rect 575 96 657 110
+rect 683 110 711 126
+rect 743 110 757 142
+rect 683 96 757 110
 << pdiff >>
-rect 342 646 410 660
-rect 342 614 356 646
-rect 388 614 410 646
-rect 342 480 410 614
-rect 436 630 518 660
-rect 618 646 700 660
-rect 618 630 646 646
-rect 436 594 504 630
-rect 436 562 458 594
-rect 490 562 504 594
-rect 436 526 504 562
-rect 632 614 646 630
-rect 678 614 700 646
-rect 436 494 458 526
-rect 490 494 504 526
-rect 436 480 504 494
-rect 632 436 700 614
-rect 726 618 802 660
-rect 726 586 748 618
-rect 780 586 802 618
-rect 726 550 802 586
-rect 726 518 748 550
-rect 780 518 802 550
-rect 726 482 802 518
-rect 726 450 748 482
-rect 780 450 802 482
-rect 726 436 802 450
-rect 828 646 896 660
-rect 828 614 850 646
-rect 882 614 896 646
-rect 828 436 896 614
+rect 322 646 390 660
+rect 322 614 336 646
+rect 368 614 390 646
+rect 322 480 390 614
+rect 416 630 498 660
+rect 598 646 680 660
+rect 598 630 626 646
+rect 416 594 484 630
+rect 416 562 438 594
+rect 470 562 484 594
+rect 416 526 484 562
+rect 612 614 626 630
+rect 658 614 680 646
+rect 416 494 438 526
+rect 470 494 484 526
+rect 416 480 484 494
+rect 612 436 680 614
+rect 706 618 782 660
+rect 706 586 728 618
+rect 760 586 782 618
+rect 706 550 782 586
+rect 706 518 728 550
+rect 760 518 782 550
+rect 706 482 782 518
+rect 706 450 728 482
+rect 760 450 782 482
+rect 706 436 782 450
+rect 808 646 876 660
+rect 808 614 830 646
+rect 862 614 876 646
+rect 808 436 876 614
 << ndiffc >>
-rect 101 242 133 274
-rect 101 174 133 206
-rect 203 110 235 142
-rect 305 242 337 274
-rect 305 174 337 206
-rect 407 178 439 210
-rect 407 110 439 142
-rect 509 110 541 142
-rect 611 242 643 274
-rect 611 174 643 206
-rect 713 110 745 142
-rect 827 110 859 142
+rect 291 110 323 142
+rect 393 242 425 274
+rect 393 174 425 206
+rect 495 178 527 210
+rect 495 110 527 142
+rect 597 110 629 142
+rect 711 110 743 142
 << pdiffc >>
-rect 356 614 388 646
-rect 458 562 490 594
-rect 646 614 678 646
-rect 458 494 490 526
-rect 748 586 780 618
-rect 748 518 780 550
-rect 748 450 780 482
-rect 850 614 882 646
+rect 336 614 368 646
+rect 438 562 470 594
+rect 626 614 658 646
+rect 438 494 470 526
+rect 728 586 760 618
+rect 728 518 760 550
+rect 728 450 760 482
+rect 830 614 862 646
 << psubdiff >>
 rect 0 16 960 30
 rect 0 -16 32 16
@@ -169,50 +146,50 @@ rect 704 740 736 772
 rect 800 740 832 772
 rect 896 740 928 772
 << poly >>
-rect 410 660 436 696
-rect 518 660 618 696
-rect 700 660 726 696
-rect 802 660 828 696
-rect 518 578 618 630
-rect 518 546 552 578
-rect 584 546 618 578
-rect 518 532 618 546
-rect 410 428 436 480
-rect 354 414 436 428
-rect 700 420 726 436
-rect 802 420 828 436
-rect 354 382 368 414
-rect 400 394 436 414
-rect 632 406 828 420
-rect 400 382 589 394
-rect 354 368 589 382
+rect 390 660 416 696
+rect 498 660 598 696
+rect 680 660 706 696
+rect 782 660 808 696
+rect 498 578 598 630
+rect 498 546 532 578
+rect 564 546 598 578
+rect 498 532 598 546
+rect 66 448 126 462
+rect 66 416 80 448
+rect 112 428 126 448
+rect 390 428 416 480
+rect 112 416 575 428
+rect 680 420 706 436
+rect 782 420 808 436
+rect 66 402 575 416
 rect 162 352 222 366
-rect 162 332 176 352
-rect 155 320 176 332
-rect 208 320 222 352
-rect 155 306 222 320
-rect 258 352 318 366
-rect 258 320 272 352
-rect 304 332 318 352
-rect 304 320 385 332
-rect 258 306 385 320
-rect 155 288 181 306
-rect 359 288 385 306
-rect 563 288 589 368
-rect 632 374 646 406
-rect 678 374 828 406
-rect 632 360 828 374
-rect 773 126 799 360
-rect 155 60 181 96
-rect 359 60 385 96
-rect 563 44 589 96
-rect 773 60 799 96
+rect 162 320 176 352
+rect 208 332 222 352
+rect 450 352 510 366
+rect 450 332 464 352
+rect 208 320 371 332
+rect 162 306 371 320
+rect 345 288 371 306
+rect 447 320 464 332
+rect 496 320 510 352
+rect 447 306 510 320
+rect 447 288 473 306
+rect 549 288 575 402
+rect 612 406 808 420
+rect 612 374 626 406
+rect 658 374 808 406
+rect 612 360 808 374
+rect 657 126 683 360
+rect 345 60 371 96
+rect 447 60 473 96
+rect 549 44 575 96
+rect 657 60 683 96
 << polycont >>
-rect 552 546 584 578
-rect 368 382 400 414
+rect 532 546 564 578
+rect 80 416 112 448
 rect 176 320 208 352
-rect 272 320 304 352
-rect 646 374 678 406
+rect 464 320 496 352
+rect 626 374 658 406
 << metal1 >>
 rect 0 772 960 800
 rect 0 740 32 772
@@ -227,67 +204,66 @@ rect 736 740 800 772
 rect 832 740 896 772
 rect 928 740 960 772
 rect 0 712 960 740
-rect 346 646 398 712
-rect 346 614 356 646
-rect 388 614 398 646
-rect 636 646 688 712
-rect 636 614 646 646
-rect 678 614 688 646
-rect 840 646 892 712
-rect 748 618 780 628
-rect 458 594 490 604
-rect 101 562 458 578
-rect 840 614 850 646
-rect 882 614 892 646
-rect 748 578 780 586
-rect 101 546 490 562
-rect 542 546 552 578
-rect 584 550 859 578
-rect 584 546 748 550
-rect 101 274 133 546
-rect 458 526 490 546
-rect 176 352 208 510
-rect 176 310 208 320
-rect 272 352 304 510
-rect 368 414 400 510
-rect 780 546 859 550
-rect 490 494 678 510
-rect 458 478 678 494
-rect 368 372 400 382
-rect 646 406 678 478
-rect 748 482 780 518
-rect 748 440 780 450
-rect 646 364 678 374
-rect 272 310 304 320
-rect 133 242 305 274
-rect 337 242 347 274
-rect 397 242 611 274
-rect 643 242 653 274
-rect 101 206 133 242
-rect 101 164 133 174
-rect 305 206 337 242
-rect 305 164 337 174
-rect 397 210 449 242
-rect 397 178 407 210
-rect 439 178 449 210
-rect 397 142 449 178
-rect 601 206 653 242
-rect 601 174 611 206
-rect 643 174 653 206
-rect 827 142 859 546
-rect 193 110 203 142
-rect 235 120 245 142
-rect 397 120 407 142
-rect 235 110 407 120
-rect 439 110 449 142
-rect 193 88 449 110
-rect 499 110 509 142
-rect 541 110 551 142
-rect 499 44 551 110
-rect 703 110 713 142
-rect 745 110 755 142
-rect 703 44 755 110
-rect 827 100 859 110
+rect 326 646 378 712
+rect 326 614 336 646
+rect 368 614 378 646
+rect 616 646 668 712
+rect 616 614 626 646
+rect 658 614 668 646
+rect 820 646 872 712
+rect 728 618 760 628
+rect 438 594 470 604
+rect 291 562 438 578
+rect 820 614 830 646
+rect 862 614 872 646
+rect 728 578 760 586
+rect 291 546 470 562
+rect 522 546 532 578
+rect 564 550 760 578
+rect 564 546 728 550
+rect 70 448 122 510
+rect 70 416 80 448
+rect 112 416 122 448
+rect 70 406 122 416
+rect 166 352 218 510
+rect 166 320 176 352
+rect 208 320 218 352
+rect 166 310 218 320
+rect 291 274 323 546
+rect 438 526 470 546
+rect 701 518 728 546
+rect 470 494 658 510
+rect 438 478 658 494
+rect 454 352 506 442
+rect 626 406 658 478
+rect 626 364 658 374
+rect 701 482 760 518
+rect 701 450 728 482
+rect 701 440 760 450
+rect 454 320 464 352
+rect 496 320 506 352
+rect 454 310 506 320
+rect 291 242 393 274
+rect 425 242 435 274
+rect 393 206 425 242
+rect 393 164 425 174
+rect 485 210 537 274
+rect 485 178 495 210
+rect 527 178 537 210
+rect 485 142 537 178
+rect 701 142 753 440
+rect 281 110 291 142
+rect 323 120 333 142
+rect 485 120 495 142
+rect 323 110 495 120
+rect 527 110 537 142
+rect 281 88 537 110
+rect 587 110 597 142
+rect 629 110 639 142
+rect 587 44 639 110
+rect 701 110 711 142
+rect 743 110 753 142
+rect 701 100 753 110
 rect 0 16 960 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -305,20 +281,20 @@ use brdyn_tpl_10  template ../../build/template
 transform 1 0 0 0 1 0
 box 0 0 1 1
 << labels >>
-flabel metal1 176 310 208 510 0 FreeSans 160 0 0 0 A
+flabel metal1 166 310 218 510 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel metal1 272 310 304 510 0 FreeSans 160 0 0 0 B
+flabel metal1 454 310 506 442 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel metal1 368 372 400 510 0 FreeSans 160 0 0 0 CLK
+flabel metal1 70 406 122 510 0 FreeSans 160 0 0 0 CLK
 port 3 nsew signal input
-flabel metal1 827 100 859 578 0 FreeSans 160 0 0 0 Y
+flabel metal1 701 100 753 578 0 FreeSans 160 0 0 0 Y
 port 4 nsew signal output
 flabel metal1 0 712 960 800 0 FreeSans 160 0 0 0 VDD
 port 5 nsew power bidirectional
 flabel metal1 0 -44 960 44 0 FreeSans 160 0 0 0 VSS
 port 6 nsew ground bidirectional
-rlabel metal1 224 258 224 258 0 X
-rlabel metal1 321 104 321 104 0 N1
+rlabel metal1 363 258 363 258 0 X
+rlabel metal1 409 104 409 104 0 N1
 << properties >>
 string FIXED_BBOX 0 0 960 756
 string generator cells/br_dor2_f1/draw.tcl
