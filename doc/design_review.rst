@@ -346,3 +346,54 @@ a later part stands in signoff/pending under its key.
        -45.8 ps for A (0, 0), -21.7 against -53.1 ps for A (0, 1), -32.7 against -37.3 ps for B (0, 0)
        and -100.0 against -132.6 ps for B (1, 0), each above by less than its last bisection step (6.7,
        39.1, 6.7 and 39.1 ps).
+   * - R14
+     - After a clock held low, the stack of a footed cell holds its operating-point charge, which X must
+       lose before Y rises. The benches that need Y to rise start after a precharge of the least low width,
+       so at ss br_dand2_f1 reached only 0.905 V at its stated high phase and 0.947 V at B's stated
+       setup_falling at (1, 0), short of 0.972 V.
+     - medium
+     - open: the benches that need Y to rise are to start from a clock held low with every input high.
+     - the known misses ``long-precharge-high-ss`` and ``long-precharge-setup-falling-ss``
+       (tests/constraints.test), open as plan:bench:long_precharge
+   * - R15
+     - setup_falling and hold_falling place the data rise late in a long high phase, after the foot has
+       discharged the node under the pull-down. A rise as CLK crosses 50% needed 1.8 to 3.3 ps more than
+       br_dor2_f1's stated setup_falling at the fastest slews (the plan review's estimate, finding R15, on
+       the cells before their pins were widened).
+     - medium
+     - open: the worse of the late and the early rise is to be taken.
+     - open as plan:bench:early_rise
+   * - R16
+     - setup_rising holds br_dand2_f1's side input high through the precharge. With A low through the
+       precharge and rising as CLK starts to rise, B needed -45.5 ps at ss (data 2.507 ns, CLK 18.6 ps)
+       against the stated -100.0 ps (the plan review's estimate, finding R16, on the cells before their
+       pins were widened).
+     - high
+     - open: an input that is high in the evaluate under test is to be low through the precharge and rise
+       as CLK starts to rise, in setup_rising and in the low phase.
+     - open as plan:bench:side_inputs
+   * - R17
+     - setup_rising holds br_dor2_f1's other input low. With both inputs high at CLK's rise and falling
+       together, every one of its 16 setup_rising points let Y rise to 0.15 to 1.00 VDD (the plan review's
+       estimate, finding R17, on the cells before their pins were widened).
+     - high
+     - open: an input that is low in the evaluate under test is to be high at CLK's rise and fall with the
+       pin under test.
+     - open as plan:bench:side_inputs
+   * - R18
+     - Every signal pin was a Metal1 strip 0.16 um wide, narrower than a Via1 landing (0.21 x 0.29 um),
+       so OpenROAD reached each pin only by a via hanging off its edge. In tests/route.test on those LEFs,
+       pin access stopped with DRT-0073 on br_dbuf_f1's A in 128 of its 224 placements (Metal2 phases 0,
+       2, 3 and 6 in N and FS, 0, 3, 4 and 6 in FN and S, at every row offset), and in 22 instances of the
+       release-one block. Every other pin was reached.
+     - high
+     - Every signal pin holds a Via1 landing with 0.18 um of M1.b clear around it. The generator draws
+       inputs 0.26 um wide and widens a strip of the output where none of its Metal1 holds a landing
+       (Row template, section Pins). br_dbuf_f1, br_dand2_f1 and br_dor2_f1 were redrawn at their old
+       widths and characterised again. br_hsinv_1's pins were already 0.26 um wide.
+     - ``lef-landing-committed`` (tests/lef.test) on every committed LEF; ``route-rows`` (tests/route.test),
+       every listed cell at the seven Metal2 phases, eight row offsets and four orientations between
+       sg13g2_inv_1 and sg13g2_nand2_1, each pin on a net that leaves its row, through detailed routing;
+       ``route-block``, the 197-instance block placed, clocked and routed. Both routed with every pin of
+       ours reached and no violation on the committed LEFs, in runs of tests/route.test on the working
+       tree of 2026-12-21 after commit 09dfa7b.

@@ -41,6 +41,54 @@ Every cell carries both taps, with a contact every 0.48 um starting at x = 0.16,
 Signal pins are Metal1 shapes labelled as ports in the top cell and centred on the 0.48 um grid where
 they fit.
 
+Pins
+----
+
+Every signal pin holds a Via1 landing of Metal1, 0.21 x 0.29 um in either direction, which is the
+Metal1 of the platform's Via1 vias, with the 0.18 um of M1.b clear of every other Metal1 around it.
+OpenROAD then finds its access points inside the pin. A pin narrower than the landing is reached only
+by a via that hangs off its edge, and other Metal1 0.18 um away confines that via to one track or
+none (finding R18). The kit's input pads are 0.29 to 0.47 um wide for the same reason.
+
+The generator draws each input as a strip 0.26 um wide over its poly contact, centred on the 0.48 um
+grid where it fits and never less than one site from either side of the cell. Inputs on the grid are
+0.48 um apart, so vias at their centres leave room for two Metal2 wires (0.41 um). A pin that must stop
+under the X track keeps at least the landing's 0.29 um of length. Where no Metal1 of the output holds a
+landing, the generator widens one of its strips to 0.26 um, the whole strip if it can and otherwise a
+piece of the landing's length, kept 0.09 um (half of M1.b) inside each side of the cell. The widths of
+br_dbuf_f1, br_dand2_f1 and br_dor2_f1 did not change when their pins were widened.
+
+Two tests hold the rule:
+
+- ``lef-landing-committed`` (tests/lef.test) reads every committed LEF and fails on a signal pin whose
+  Metal1 holds no landing clear of other Metal1, and on an input whose landing cannot be centred at
+  least one site in from the sides. The same check passes the kit's sg13g2_inv_1, sg13g2_nand2_1 and
+  sg13g2_and2_1.
+- ``route-rows`` (tests/route.test) places every listed cell in one OpenROAD run, with the platform
+  files read in place, at each of the seven phases of the 0.42 um Metal2 tracks against the 0.48 um
+  sites, in each of the eight offsets of the 3.78 um rows against the 0.48 um Metal1 tracks and in each
+  of the four orientations, 224 placements a cell. Every placement has sg13g2_inv_1 abutting at its
+  left and sg13g2_nand2_1 at its right. The netlist is written from each LEF, and every pin that is not
+  a supply is wired to the same pin of its twin in the row across the shared VDD rail, so each net
+  leaves its row. The run places every cell fixed, then runs pin access, global routing and detailed
+  routing. The test fails on any DRT-0073, on a pin of ours with no preferred access point, on a pin
+  of a LEF that the run did not check and on a violation left after detailed routing, and it names the
+  cell, pin, orientation, Metal2 phase and row offset.
+
+The rows stand in two stacks of eight. Within a stack the rows alternate N and FS, and each row's offset
+is 0.42 um (mod 0.48) more than the one below, so one stack gives the N rows the even multiples of
+0.06 um and the FS rows the odd ones. The second stack starts one row height above the first, which
+swaps the two sets.
+
+``route-block`` (tests/route.test) takes the release-one block, block/eqsel_r1.v with 197 instances,
+through floorplan, the platform's taps and power grid, placement, a clock tree of sg13g2_buf_* and
+routing, and applies the same checks. On the LEFs of the 0.16 um pins, before the cells were redrawn,
+both runs stopped in pin access on br_dbuf_f1's A alone: 128 of its 224 placements in the rows (at
+Metal2 phases 0, 2, 3 and 6 in N and FS, and 0, 3, 4 and 6 in FN and S, at every row offset), and 22
+instances named in the block. On the committed LEFs both reach every pin of ours and end detailed
+routing with no violation. These results come from runs of tests/route.test on the working tree of
+2026-12-21, before and after the redraw in commit 09dfa7b.
+
 pSD strips
 ----------
 

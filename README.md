@@ -22,8 +22,8 @@ The rest of the plan's cells, benches and faults are listed in signoff/pending.
 
 ## Tools
 
-The flow needs Magic 8.3, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA, tclsh 8.6 with tcltest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command on the machine. `signoff run signoff/brdyn.toml` judges
+The flow needs Magic 8.3, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA, OpenROAD, tclsh 8.6 with tcltest, the IHP SG13G2 kit under
+`$PDK_ROOT`, the ORFS ihp-sg13g2 platform under `$FLOW_HOME` (read in place), and `signoff`, the sign-off command on the machine. `signoff run signoff/brdyn.toml` judges
 everything the project builds. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means every failure is listed in signoff/pending.
 
@@ -43,7 +43,7 @@ tclsh brdyn.tcl test    # the project's tests, ending in "N passed, N failed, N 
 | `char CELL [-corners tt,ss]` | ngspice on build/extracted/CELL.spice at each corner: the delay, energy, capacitance and leakage points in one session, and a domino cell's constraint tables by bisection, one session a round, with the rounds in build/char/CELL/CORNER/constraints.log; writes the cell's Liberty group under build/char/CELL/CORNER, then build/lib/brdyn_tt_1p20V_25C.lib, build/lib/brdyn_ss_1p08V_125C.lib and build/verilog/brdyn.v from every listed cell characterised so far, with build/char/report_CORNER.txt, the datasheet's figures beside the kit's (`-assemble 0` leaves that last step out) |
 | `all` | `views` of every cell listed in signoff/brdyn.toml, then `char` of every cell at every corner, in parallel, then the Liberty and Verilog once |
 | `publish` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/ for a commit |
-| `test` | the tcltest files under tests/; a failing test named in tests/known_misses is counted apart, with its reason |
+| `test` | the tcltest files under tests/; a failing test named in tests/known_misses is counted apart, with its reason. tests/route.test places and routes every listed cell at 224 placements, and block/eqsel_r1.v, with OpenROAD (Row template, section Pins) |
 
 `share`, `hold`, `rate`, `effort` and `block` are not built yet and are refused as unknown.
 
@@ -72,6 +72,7 @@ check compares the committed LEF, Liberty and Verilog with fresh ones.
 |---|---|
 | cells/CELL/ | the .mag layout (a domino cell's written by the Magic generator tcl/draw.tcl, run from the short draw.tcl beside it that holds the cell's sizes, circuit table and ports), the schematic for LVS (written by hand, never from the layout) and the Verilog behaviour |
 | benches/ | SPICE decks and their Tcl drivers |
+| block/ | eqsel_r1.v, the release-one equality-and-select block as structural Verilog |
 | klayout/ | KLayout Python: the template writer and the cell report that `views` checks each GDS with |
 | tcl/ | the Tcl behind brdyn.tcl |
 | lef/ | LEF abstracts, committed by `publish` |
