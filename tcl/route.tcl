@@ -673,6 +673,26 @@ proc brdyn::check_route_coverage {instances cells netlist} {
     }
 }
 
+# Each placement of the routing test must stand where its name says, or the coverage it claims is not
+# the coverage it has.
+proc brdyn::check_route_places {access report} {
+    set placements [report_placements $access]
+    dict for {instance entry} $placements {
+        set named [placement_of $instance]
+        if {$named eq ""} {
+            continue
+        }
+        set placed [instance_place $instance $placements]
+        if {$placed ne $named} {
+            set words [lmap place [list $placed $named] {
+                lassign $place cell orient phase offset
+                format "%s, Metal2 phase %d, row offset %.2f um" $orient $phase [expr {$offset / 1000.0}]
+            }]
+            fail "$instance stands in [lindex $words 0] but is named for [lindex $words 1] ([relative $report])"
+        }
+    }
+}
+
 proc brdyn::route_pins {cells} {
     set pins [dict create]
     foreach cell $cells {
@@ -700,6 +720,7 @@ proc brdyn::check_route {folder coverage} {
     set instances [route_netlist_instances $netlist $cells]
     if {$coverage} {
         check_route_coverage $instances $cells $netlist
+        check_route_places $access $report
     }
     check_route_pins $instances $access [route_pins $cells] $netlist $report
     check_route_drc [file join $folder drc.rpt]

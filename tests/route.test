@@ -158,6 +158,14 @@ test route-coverage-short {a netlist without every placement fails} -body {
         {br_hsinv_1} [case route_pair.v]
 } -returnCodes error -match glob -result {*lacks 222 placements, first br_hsinv_1__N__phase0__offset0p00}
 
+test route-places-named {placements that stand where their names say pass} -body {
+    brdyn::check_route_places [brdyn::route_access [case route_clean.rpt]] [case route_clean.rpt]
+} -result {}
+
+test route-places-misplaced {a placement one site off the phase its name gives fails} -body {
+    brdyn::check_route_places [brdyn::route_access [case route_misplaced.rpt]] [case route_misplaced.rpt]
+} -returnCodes error -match glob -result {br_hsinv_1__FS__phase3__offset0p42 stands in FS, Metal2 phase 4, row offset 0.42 um but is named for FS, Metal2 phase 3, row offset 0.42 um *}
+
 test route-drc-report {a DRC report with a violation fails} -body {
     brdyn::check_route_drc [case route_drc.rpt]
 } -returnCodes error -match glob -result {the DRC report holds 1 violation, first 'violation type: Metal Spacing srcs: *}
