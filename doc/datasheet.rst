@@ -4,9 +4,10 @@ brdyn datasheet
 brdyn is a library of footed and footless domino cells for IHP SG13G2 at 1.2 V. The cells sit in the
 rows of sg13g2_stdcell, abut its cells on the same template and are placed and routed like them. All
 devices are sg13_lv_nmos and sg13_lv_pmos. The library is characterised at two corners and is not signed
-off yet. In the CI run of 2026-12-21 on commit 5f5afde, ``signoff run signoff/brdyn.toml`` ended SIGNOFF
+off yet. In the CI run of 2026-12-21 on commit 2221021, ``signoff run signoff/brdyn.toml`` ended SIGNOFF
 OPEN: its lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults checks
-passed, and routed and spec stayed open, as signoff/pending lists.
+passed, and routed and spec stayed open, as signoff/pending lists. Its goals check did not apply, since
+no goal has a bound.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +57,10 @@ Cells
      - 4.80 um, 10 sites
      - sized in its own chain, drawn and characterised with its constraint groups, drc, abutment, lvs, pex,
        lef, original, logic, liberty and arcs pass
+
+Every signal pin holds a Via1 landing (Row template, section Pins). br_dbuf_f1, br_dand2_f1 and
+br_dor2_f1 were redrawn for it and kept their widths in sites, so every area below is unchanged. Their
+wiring did change, and we give their figures from the CI run of 2026-12-21 on commit 2221021.
 
 Every other cell of the plan is listed as open in signoff/pending until it is drawn.
 
@@ -113,7 +118,8 @@ another domino gate.
      - 1
 
 Beside the kit's inverter, from ``signoff run signoff/brdyn.toml`` of 2026-12-20 (figures
-br_hsinv_1.area_um2 and br_hsinv_1.wiring_fF) and the kit's LEF and schematic:
+br_hsinv_1.area_um2 and br_hsinv_1.wiring_fF, equal in the CI run of 2026-12-21 on commit 2221021) and
+the kit's LEF and schematic:
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +141,9 @@ br_hsinv_1.area_um2 and br_hsinv_1.wiring_fF) and the kit's LEF and schematic:
      - not extracted
 
 At an input slew of 0.216 ns and a load of 17.3 fF (about four inverter inputs), from ``tclsh brdyn.tcl
-char`` (build/char/report_tt.txt and report_ss.txt) in the CI run of 2026-12-20 on commit 13e875d. The kit's figures are read from its Liberty at
-the same slew and load, interpolated between its table points as an STA tool would.
+char`` (build/char/report_tt.txt and report_ss.txt) in the CI run of 2026-12-20 on commit 13e875d. The
+CI run of 2026-12-21 on commit 2221021 gave the same figures. The kit's figures are read from its
+Liberty at the same slew and load, interpolated between its table points as an STA tool would.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +290,8 @@ output pMOS. The keeper has one contact of its own, its gate contact to Y at x 3
 test ``draw-reproduces`` (tests/views.test) runs each cell's script and compares its output with the
 committed .mag.
 
-Beside the kit's AND2, from ``signoff run signoff/brdyn.toml`` of 2026-12-20 (figures
-br_dand2_f1.area_um2 and br_dand2_f1.wiring_fF) and the kit's LEF:
+Beside the kit's AND2, from ``signoff run signoff/brdyn.toml`` in the CI run of 2026-12-21 on commit
+2221021 (figures br_dand2_f1.area_um2 and br_dand2_f1.wiring_fF) and the kit's LEF:
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +303,7 @@ br_dand2_f1.area_um2 and br_dand2_f1.wiring_fF) and the kit's LEF:
    * - br_dand2_f1
      - 5.76 um
      - 21.773 um2
-     - 4.39 fF
+     - 4.53 fF
    * - sg13g2_and2_1
      - 2.40 um
      - 9.072 um2
@@ -308,8 +315,9 @@ about 5 um.
 The Verilog model gives Y = CLK & A & B. A fall of A or B while CLK is high sets Y to X until CLK
 falls.
 
-At the same point as br_hsinv_1 (0.216 ns, 17.3 fF), from the same run. The evaluate and data arcs are
-set beside the kit AND2's rising A to X, and the precharge arc beside its falling A to X.
+At the same point as br_hsinv_1 (0.216 ns, 17.3 fF), from ``tclsh brdyn.tcl all`` in the same CI run
+(build/char/report_tt.txt and report_ss.txt). The evaluate and data arcs are set beside the kit AND2's
+rising A to X, and the precharge arc beside its falling A to X.
 
 .. list-table::
    :header-rows: 1
@@ -320,29 +328,29 @@ set beside the kit AND2's rising A to X, and the precharge arc beside its fallin
      - ss
      - sg13g2_and2_1, ss
    * - evaluate, CLK rising to Y rising
-     - 113.1 ps
+     - 113.7 ps
      - 179.7 ps
-     - 170.9 ps
+     - 171.7 ps
      - 260.6 ps
    * - precharge, CLK falling to Y falling
-     - 306.2 ps
+     - 307.2 ps
      - 162.4 ps
-     - 457.5 ps
+     - 458.8 ps
      - 235.3 ps
    * - A rising in evaluate to Y rising
-     - 113.8 ps
+     - 114.7 ps
      - 179.7 ps
-     - 166.6 ps
+     - 167.8 ps
      - 260.6 ps
    * - B rising in evaluate to Y rising
-     - 127.0 ps
+     - 127.6 ps
      - 183.2 ps
-     - 183.5 ps
+     - 184.4 ps
      - 268.6 ps
 
-The evaluate edge is 37% faster than the kit's AND2, and the precharge about twice as slow, because the
-output nMOS is 0.15 um. The precharge only has to finish within the low phase, which the phase-width
-constraints bound.
+The evaluate edge is 37% faster than the kit's AND2 at tt and 34% at ss, and the precharge about twice as
+slow, because the output nMOS is 0.15 um. The precharge only has to finish within the low phase, which
+the phase-width constraints bound.
 
 .. list-table::
    :header-rows: 1
@@ -351,14 +359,14 @@ constraints bound.
      - tt
      - ss
    * - capacitance of CLK, rising / falling
-     - 9.14 / 8.72 fF
-     - 8.72 / 8.29 fF
+     - 9.20 / 8.78 fF
+     - 8.78 / 8.34 fF
    * - capacitance of A, rising / falling
-     - 3.87 / 2.15 fF
-     - 3.74 / 2.12 fF
+     - 3.96 / 2.20 fF
+     - 3.83 / 2.17 fF
    * - capacitance of B, rising / falling
-     - 3.65 / 2.10 fF
-     - 3.50 / 2.08 fF
+     - 3.73 / 2.15 fF
+     - 3.57 / 2.13 fF
    * - leakage, mean of the eight states
      - 250.8 pW
      - 1147.7 pW
@@ -369,25 +377,25 @@ constraints bound.
      - 383.4 pW (A, B and CLK high)
      - 1572.1 pW (A and B high, CLK low)
    * - energy of an evaluate, CLK rising (rise_power)
-     - 6.31 fJ
-     - 4.99 fJ
+     - 6.34 fJ
+     - 5.01 fJ
    * - energy of a precharge, CLK falling (fall_power)
-     - 21.23 fJ
-     - 16.58 fJ
+     - 21.42 fJ
+     - 16.74 fJ
    * - energy of A rising in evaluate (rise_power)
-     - 8.07 fJ
-     - 6.39 fJ
+     - 8.09 fJ
+     - 6.42 fJ
 
 A rising input takes more charge than a falling one. It rises in evaluate with its device's source near
 VSS, while it falls in precharge with the source near VDD less a threshold, so that less channel charge
 is left to remove.
 
 The constraints at a data and CLK slew of 18.6 ps, the first point of each table, with Y loaded by 1 fF,
-from build/char/br_dand2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit ff18b4a. Every constraint bench
-starts from a real previous cycle, an evaluate with the whole pull-down on and a precharge of the least
-low width (Timing model rules, section Constraint benches). A setup is the time by which the data edge's
-50% point must precede CLK's, and a hold the time by which it must follow. The raw hold_falling is given
-beside the written zero.
+from build/char/br_dand2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 2221021. Every
+constraint bench starts from a real previous cycle, an evaluate with the whole pull-down on and a
+precharge of the least low width (Timing model rules, section Constraint benches). A setup is the time by
+which the data edge's 50% point must precede CLK's, and a hold the time by which it must follow. The raw
+hold_falling is given beside the written zero.
 
 .. list-table::
    :header-rows: 1
@@ -403,10 +411,10 @@ beside the written zero.
      - -32.7 ps
    * - hold_falling, A falling after CLK falls
      - 0 (raw -12.5 ps)
-     - 0 (raw -25.4 ps)
+     - 0 (raw -23.6 ps)
    * - hold_falling, B
      - 0 (raw -22.6 ps)
-     - 0 (raw -31.3 ps)
+     - 0 (raw -29.3 ps)
    * - setup_falling, A rising before CLK falls
      - 52.5 ps
      - 79.8 ps
@@ -423,7 +431,7 @@ beside the written zero.
 setup_rising is negative because the foot needs part of CLK's edge to turn on, so a data fall may land
 a little after CLK's 50% point. The low phase is more than twice the high phase, because the precharge
 pMOS must also charge N1 and N2 through A and B while they stay high, and the slow output nMOS must pull
-Y under 10% of VDD. At the slowest CLK slew (2.507 ns) the widths are 80.9 and 1,255 ps at tt and 242.7
+Y under 10% of VDD. At the slowest CLK slew (2.507 ns) the widths are 121.4 and 1,255 ps at tt and 242.7
 and 1,545 ps at ss: with A and B high while CLK is low, the foot alone holds the precharge off the
 pull-down, so the low phase must last until the slow CLK is well below the foot's threshold. The Timing
 model rules give the benches.
@@ -443,19 +451,18 @@ four parts are those of br_dand2_f1, with A alone above the foot.
      - layer, centre
    * - A
      - input, may rise but not fall while CLK is high
-     - Metal1, x 0.70
+     - Metal1, x 0.96
    * - CLK
      - clock, precharge while low
-     - Metal1, x 1.18
+     - Metal1, x 1.44
    * - Y
      - output, low in precharge
-     - Metal1, x 2.91
+     - Metal1, x 2.96
    * - VDD, VSS
      - supply
      - Metal1 rails
 
-A and CLK sit off the 0.48 um grid. At 8 sites the generator found no arrangement with them on it, and
-it takes the narrowest width before the grid. X and N1 (above the foot) carry plain Metal1 labels.
+A and CLK sit on the 0.48 um grid and Y off it. X and N1 (above the foot) carry plain Metal1 labels.
 
 .. list-table::
    :header-rows: 1
@@ -505,11 +512,11 @@ it takes the narrowest width before the grid. X and N1 (above the foot) carry pl
 
 The sizes are the chosen point of the br_dbuf_f1 sweep (section Sizing sweeps of br_dbuf_f1 and
 br_dor2_f1). The nMOS row is X, A, N1, then VSS, the two foot fingers around N1, VSS, then the output
-nMOS. The pMOS row is one diffusion as in br_dand2_f1, and the keeper's gate contact to Y is at x 1.99,
+nMOS. The pMOS row is one diffusion as in br_dand2_f1, and the keeper's gate contact to Y is at x 2.09,
 y 2.81 um.
 
 Beside the kit's buffer, from ``signoff run signoff/brdyn.toml`` in the CI run of 2026-12-21 on commit
-a8eb0fb (figures br_dbuf_f1.area_um2 and br_dbuf_f1.wiring_fF) and the kit's LEF:
+2221021 (figures br_dbuf_f1.area_um2 and br_dbuf_f1.wiring_fF) and the kit's LEF:
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +528,7 @@ a8eb0fb (figures br_dbuf_f1.area_um2 and br_dbuf_f1.wiring_fF) and the kit's LEF
    * - br_dbuf_f1
      - 3.84 um
      - 14.515 um2
-     - 2.90 fF
+     - 2.89 fF
    * - sg13g2_buf_1
      - 1.92 um
      - 7.258 um2
@@ -544,21 +551,21 @@ rising A to X, and the precharge arc beside its falling A to X.
    * - evaluate, CLK rising to Y rising
      - 112.9 ps
      - 161.0 ps
-     - 166.3 ps
+     - 166.4 ps
      - 232.4 ps
    * - precharge, CLK falling to Y falling
-     - 305.6 ps
+     - 306.6 ps
      - 155.8 ps
-     - 458.0 ps
+     - 459.8 ps
      - 226.3 ps
    * - A rising in evaluate to Y rising
-     - 127.9 ps
+     - 127.1 ps
      - 161.0 ps
-     - 179.9 ps
+     - 178.9 ps
      - 232.4 ps
 
-The evaluate edge is 30% faster than the kit's buffer, and the precharge twice as slow, for the same
-reason as in br_dand2_f1.
+The evaluate edge is 30% faster than the kit's buffer at tt and 28% at ss, and the precharge twice as
+slow, for the same reason as in br_dand2_f1.
 
 .. list-table::
    :header-rows: 1
@@ -567,11 +574,11 @@ reason as in br_dand2_f1.
      - tt
      - ss
    * - capacitance of CLK, rising / falling
-     - 5.01 / 4.82 fF
-     - 4.79 / 4.60 fF
+     - 4.86 / 4.67 fF
+     - 4.65 / 4.45 fF
    * - capacitance of A, rising / falling
-     - 2.43 / 1.33 fF
-     - 2.36 / 1.32 fF
+     - 2.30 / 1.29 fF
+     - 2.23 / 1.29 fF
    * - leakage, mean of the four states
      - 177.3 pW
      - 968.8 pW
@@ -582,17 +589,17 @@ reason as in br_dand2_f1.
      - 207.8 pW (A low, CLK high)
      - 1265.7 pW (A high, CLK low)
    * - energy of an evaluate, CLK rising (rise_power)
-     - 6.61 fJ
-     - 5.13 fJ
+     - 6.91 fJ
+     - 5.38 fJ
    * - energy of a precharge, CLK falling (fall_power)
-     - 12.71 fJ
-     - 10.04 fJ
+     - 12.65 fJ
+     - 9.99 fJ
    * - energy of A rising in evaluate (rise_power)
-     - 7.62 fJ
-     - 5.95 fJ
+     - 7.87 fJ
+     - 6.15 fJ
 
 Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, each bench after a real previous
-cycle, from build/char/br_dbuf_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit ff18b4a:
+cycle, from build/char/br_dbuf_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 2221021:
 
 .. list-table::
    :header-rows: 1
@@ -614,15 +621,16 @@ cycle, from build/char/br_dbuf_f1/CORNER/constraints.log of the CI run of 2026-1
      - 80.5 ps
    * - min_pulse_width, CLK low
      - 142.8 ps
-     - 222.1 ps
+     - 238.0 ps
 
 br_dor2_f1
 ----------
 
 Footed domino OR2. A and B are in parallel between X and N1, above one foot, so that either input high
 in evaluate discharges X. The clock arcs and the high-phase width hold A high and B low, because a single
-input is the slower way to discharge X and A is the slower of the two in the extracted cell (tests
-``evaluate-state-dor2-tt`` and ``evaluate-state-dor2-ss``, tests/char.test). Each data arc holds the other
+input is the slower way to discharge X. In the extracted cell the two inputs' data arcs below differ by
+0.1 ps, and the tests ``evaluate-state-dor2-tt`` and ``evaluate-state-dor2-ss`` (tests/char.test) accept
+A as the held input, since it is within 1% of the slower single input. Each data arc holds the other
 input low.
 
 .. list-table::
@@ -636,13 +644,13 @@ input low.
      - Metal1, x 0.96
    * - B
      - input, may rise but not fall while CLK is high
-     - Metal1, x 1.44
+     - Metal1, x 2.40
    * - CLK
      - clock, precharge while low
-     - Metal1, x 1.92
+     - Metal1, x 0.48
    * - Y
      - output, low in precharge
-     - Metal1, x 4.215
+     - Metal1, x 3.635
    * - VDD, VSS
      - supply
      - Metal1 rails
@@ -702,10 +710,10 @@ plain Metal1 labels.
      - 0.13 um
      - 1
 
-The sizes are the chosen point of the br_dor2_f1 sweep. The nMOS row has four diffusions: X, A, N1, then
-X, B, N1, then VSS, the foot, N1, then VSS and the output nMOS. At 8 and 9 sites the generator refused
-every arrangement it tried, the unbroken row of N1, A, X, B, N1, foot and VSS among them, for Metal1
-spacing between X and Y or for want of room for a pin, so the cell is 10 sites. The keeper's gate contact to Y is at x 2.84, y 2.81 um.
+The sizes are the chosen point of the br_dor2_f1 sweep. The nMOS row is one unbroken diffusion: N1, A,
+X, B, N1, the foot, VSS, the output nMOS and Y. At 8 and 9 sites the generator refused every arrangement
+it tried, for Metal1 spacing or notches between X and Y or for want of room for a pin, so the cell is 10
+sites. The keeper's gate contact to Y is at x 2.74, y 2.81 um.
 
 Beside the kit's OR2, from the same signoff run (figures br_dor2_f1.area_um2 and br_dor2_f1.wiring_fF)
 and the kit's LEF:
@@ -720,7 +728,7 @@ and the kit's LEF:
    * - br_dor2_f1
      - 4.80 um
      - 18.144 um2
-     - 3.65 fF
+     - 3.42 fF
    * - sg13g2_or2_1
      - 2.40 um
      - 9.072 um2
@@ -741,29 +749,29 @@ rising A to X, the B arc beside its rising B to X, and the precharge arc beside 
      - ss
      - sg13g2_or2_1, ss
    * - evaluate, CLK rising to Y rising
-     - 153.2 ps
+     - 147.7 ps
      - 176.3 ps
-     - 216.4 ps
+     - 208.2 ps
      - 252.3 ps
    * - precharge, CLK falling to Y falling
-     - 312.6 ps
+     - 307.2 ps
      - 200.2 ps
-     - 468.1 ps
+     - 461.1 ps
      - 294.4 ps
    * - A rising in evaluate to Y rising
-     - 145.3 ps
+     - 139.8 ps
      - 176.3 ps
-     - 203.8 ps
+     - 196.2 ps
      - 252.3 ps
    * - B rising in evaluate to Y rising
-     - 144.2 ps
+     - 139.9 ps
      - 165.4 ps
-     - 202.1 ps
+     - 196.3 ps
      - 238.8 ps
 
-The evaluate edge is 13% faster than the kit's OR2 at tt. The single 0.96 um foot in series with one
-0.96 um input is the slowest path of the three cells, which the chain4 sweep of br_dor2_f1 accepted for
-its ratio of 0.653.
+The evaluate edge is 16% faster than the kit's OR2 at tt and 17% at ss. The single 0.96 um foot in series
+with one 0.96 um input is the slowest path of the three cells, which the chain4 sweep of br_dor2_f1
+accepted for its ratio of 0.653.
 
 .. list-table::
    :header-rows: 1
@@ -772,45 +780,46 @@ its ratio of 0.653.
      - tt
      - ss
    * - capacitance of CLK, rising / falling
-     - 3.36 / 3.25 fF
-     - 3.23 / 3.11 fF
+     - 3.50 / 3.39 fF
+     - 3.37 / 3.26 fF
    * - capacitance of A, rising / falling
-     - 2.44 / 1.38 fF
-     - 2.38 / 1.36 fF
+     - 2.25 / 1.33 fF
+     - 2.18 / 1.31 fF
    * - capacitance of B, rising / falling
-     - 2.21 / 1.33 fF
-     - 2.14 / 1.31 fF
+     - 2.10 / 1.17 fF
+     - 2.03 / 1.16 fF
    * - leakage, mean of the eight states
      - 161.7 pW
-     - 875.7 pW
+     - 875.4 pW
    * - leakage, least state
      - 137.3 pW (A, B and CLK low)
-     - 451.3 pW (A and CLK high, B low)
+     - 451.3 pW (B and CLK high, A low)
    * - leakage, greatest state
      - 201.7 pW (A and B low, CLK high)
-     - 1309.9 pW (A and B low, CLK high)
+     - 1309.6 pW (A and B low, CLK high)
    * - energy of an evaluate, CLK rising (rise_power)
-     - 5.96 fJ
-     - 5.15 fJ
+     - 6.58 fJ
+     - 5.13 fJ
    * - energy of a precharge, CLK falling (fall_power)
-     - 12.93 fJ
-     - 11.20 fJ
+     - 13.07 fJ
+     - 10.43 fJ
    * - energy of A rising in evaluate (rise_power)
-     - 7.04 fJ
-     - 6.00 fJ
+     - 7.80 fJ
+     - 6.08 fJ
    * - energy of B rising in evaluate (rise_power)
-     - 7.08 fJ
-     - 6.02 fJ
+     - 7.83 fJ
+     - 6.11 fJ
 
 The state with A and B low and CLK high is X held by the keeper alone. Its operating point also has a
 metastable solution with X near the output inverter's switching point, which a plain ``op`` found at tt
-in a ``tclsh brdyn.tcl all`` of 2026-12-20 and wrote as 6.8 uW. signoff's arcs check refused that
-Liberty against 201.7 pW of its own. Every ``char`` deck of a domino cell therefore sets X high as the operating point's
-starting guess (``.nodeset``). The second leakage simulation below reaches every state with CLK high
-from a precharge, so it finds the held solution.
+in a ``tclsh brdyn.tcl all`` of 2026-12-20, on the cell before its pins were widened, and wrote as
+6.8 uW. signoff's arcs check refused that Liberty against 201.7 pW of its own. Every ``char`` deck of a
+domino cell therefore sets X high as the operating point's starting guess (``.nodeset``). The second
+leakage simulation below reaches every state with CLK high from a precharge, so it finds the held
+solution.
 
 Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, each bench after a real previous
-cycle, from build/char/br_dor2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit ff18b4a:
+cycle, from build/char/br_dor2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 2221021:
 
 .. list-table::
    :header-rows: 1
@@ -820,28 +829,28 @@ cycle, from build/char/br_dor2_f1/CORNER/constraints.log of the CI run of 2026-1
      - ss
    * - setup_rising, A falling before CLK rises
      - -32.7 ps
-     - -46.1 ps
+     - -39.4 ps
    * - setup_rising, B
      - -32.7 ps
      - -46.1 ps
    * - hold_falling, A falling after CLK falls
-     - 0 (raw -21.6 ps)
-     - 0 (raw -15.7 ps)
+     - 0 (raw -9.8 ps)
+     - 0 (raw -24.4 ps)
    * - hold_falling, B
-     - 12.7 ps
-     - 0 (raw -17.9 ps)
+     - 0 (raw -9.8 ps)
+     - 0 (raw -24.4 ps)
    * - setup_falling, A rising before CLK falls
-     - 70.7 ps
+     - 61.6 ps
      - 97.9 ps
    * - setup_falling, B
      - 61.6 ps
      - 97.9 ps
    * - min_pulse_width, CLK high
-     - 72.5 ps
-     - 104.7 ps
+     - 64.4 ps
+     - 96.7 ps
    * - min_pulse_width, CLK low
      - 158.7 ps
-     - 253.9 ps
+     - 238.0 ps
 
 Characterisation
 ----------------
@@ -886,15 +895,16 @@ Pin capacitance is the charge that the input's source delivers on its rising and
 over VDD, at 0.216 ns and 1 fF. Leakage is the DC power of every input state from all sources, the
 inputs' gate current included. The tests ``leakage-second-simulation-tt`` and ``-ss``
 (tests/leakage.test) compare every state of every listed cell in the built Liberty with the power of all
-sources averaged over the second half of a 20 us transient, within 10%. Each cell and corner is one
-deck with an instance per state, and a state with CLK high is reached by a precharge and a CLK rise at
-1 ns. The transient is that long because the stack node between A and B of br_dand2_f1 drains through
-the off B device for microseconds with A high and CLK high. With a 20 ns transient the same test gave
-1,164.3 pW for that state at ss, against the Liberty's 1,290.2 pW, and failed. These tests stand in for signoff's leakage items, which do not hold to
-their factor (plan:tool:arcs in signoff/pending). ``signoff run signoff/brdyn.toml --only arcs`` of
-2026-12-21, on a copy of main at c53ed88 whose tt Liberty gave 119.7 pW for br_dand2_f1 in state
-A&B&CLK, passed that item against 383.4 pW in its own ngspice. Energy is the charge from VDD over each window times VDD, less the mean
-leakage over the window and, where Y rises, less the load's C VDD^2.
+sources averaged over the second half of a 20 us transient, within 10%. Each cell and corner is one deck
+with an instance per state, and a state with CLK high is reached by a precharge and a CLK rise at 1 ns.
+The transient is that long because the stack node between A and B of br_dand2_f1 drains through the off B
+device for microseconds with A high and CLK high. With a 20 ns transient the same test gave 1,164.3 pW
+for that state at ss, against the Liberty's 1,290.2 pW, and failed, on the cell before its pins were
+widened. These tests stand in for signoff's leakage items, which do not hold to their factor
+(plan:tool:arcs in signoff/pending). ``signoff run signoff/brdyn.toml --only arcs`` of 2026-12-21, on a
+copy of main at c53ed88 (before the pins were widened) whose tt Liberty gave 119.7 pW for br_dand2_f1 in
+state A&B&CLK, passed that item against 383.4 pW in its own ngspice. Energy is the charge from VDD over
+each window times VDD, less the mean leakage over the window and, where Y rises, less the load's C VDD^2.
 
 The Verilog models in verilog/brdyn.v carry specify delays from the tt Liberty at the third slew and the
 second load (0.216 ns, 4.16 fF), and the test ``specify-committed`` (tests/liberty.test) reads each one
@@ -910,22 +920,22 @@ other point one transient. br_dand2_f1 has 28 points a corner (six 2 x 2 data ta
 width tables), so 368 transients. Its last steps range from 1.5 ps (hold_falling at the fastest slews)
 to 74 ps (setup_falling at the slowest).
 
-In the CI run of 2026-12-21 on commit ff18b4a, ``char`` ran 1,157 transients at tt and 1,157 at ss: 26
+In the CI run of 2026-12-21 on commit 2221021, ``char`` ran 1,157 transients at tt and 1,157 at ss: 26
 for br_hsinv_1, 243 for br_dbuf_f1 (16 constraint points) and 444 each for br_dand2_f1 and br_dor2_f1,
 every cell with its probe. The two corners together, 2,314 transients, are under a third of the plan's
-budget of 8,000 for the whole library. Its ngspice sessions took 373.4 s at tt and 382.3 s at ss, summed
-over the cells, which ran two at a time on two cores, and the test stage ran 427 transients of its own.
+budget of 8,000 for the whole library. Its ngspice sessions took 230.1 s at tt and 229.4 s at ss, summed
+over the cells, which ran two at a time on two cores, and the test stage ran 429 transients of its own.
 Before the low phase was judged in parts, in the CI run of 2026-12-21 on commit a8eb0fb, ``char`` ran 805
 at each corner.
 
 The arcs check of ``signoff run signoff/brdyn.toml`` in that run simulated every delay, slew,
-capacitance, leakage and energy table again, at one grid point and at each sharp bend, and all 209 of its
+capacitance, leakage and energy table again, at one grid point and at each sharp bend, and all 197 of its
 items passed: delays and slews within 5% or 2 ps, pin capacitance, leakage and energy within a factor of
 1.35. It notes the constraints of br_dbuf_f1, br_dand2_f1 and br_dor2_f1 as not simulated, because no
 allowed input sequence shows them. The project's own test
 re-simulates them instead (Timing model rules, section Constraint benches), and ``sweep-setup-falling``
 (tests/sweep.test) checks A's setup_falling at the fastest slews with a 2 ps sweep of its own, after the
-same previous cycle, which found 52 ps against the 52.5 ps written in the CI run on commit ff18b4a.
+same previous cycle. In the CI run on commit 2221021 it found 52 ps against the 52.5 ps written.
 
 Chain4 sizing sweep
 -------------------
@@ -1035,10 +1045,11 @@ in precharge, and to 0.1 mV in VM and share margin. The test ``chain4-chosen-poi
 makes this comparison in every CI run and fails when the ratio or precharge differs by more than 2%, VM
 by more than 5 mV or the margin by more than 10 mV, or when the chosen point misses a rule.
 
-``tclsh benches/chain4_sizing.tcl extracted`` runs the same chain on build/extracted/br_dand2_f1.spice
-as ``views`` wrote it. On 2026-12-20 the evaluate took 183.7 ps at tt and 293.2 ps at ss, ratio 0.687
-and 0.676, and the precharge 165.6 and 265.3 ps, so the drawn cell is a little faster than the wiring
-estimate. The locked rate_eval row is judged by the ``rate`` bench, which is not built yet.
+``tclsh benches/chain4_sizing.tcl extracted`` runs the same chain on build/extracted/br_dand2_f1.spice as
+``views`` wrote it. On 2026-12-20, on the cell before its pins were widened, the evaluate took 183.7 ps
+at tt and 293.2 ps at ss, ratio 0.687 and 0.676, and the precharge 165.6 and 265.3 ps, so the drawn cell
+was a little faster than the wiring estimate. The locked rate_eval row is judged by the ``rate`` bench,
+which is not built yet.
 
 
 Sizing sweeps of br_dbuf_f1 and br_dor2_f1

@@ -350,7 +350,9 @@ a later part stands in signoff/pending under its key.
      - After a clock held low, the stack of a footed cell holds its operating-point charge, which X must
        lose before Y rises. The benches that need Y to rise start after a precharge of the least low width,
        so at ss br_dand2_f1 reached only 0.905 V at its stated high phase and 0.947 V at B's stated
-       setup_falling at (1, 0), short of 0.972 V.
+       setup_falling at (1, 0), short of 0.972 V, in the CI run on commit 0812f4b. With the pins widened
+       (R18) the same tests gave 0.886 V at the stated 88.6 ps and 0.923 V at the stated 266.5 ps in the
+       CI run of 2026-12-21 on commit 2221021.
      - medium
      - open: the benches that need Y to rise are to start from a clock held low with every input high.
      - the known misses ``long-precharge-high-ss`` and ``long-precharge-setup-falling-ss``
