@@ -6,6 +6,14 @@ source [file join $repository tcl brdyn.tcl]
 source [file join $repository tcl views.tcl]
 source [file join $repository tcl commands.tcl]
 
+# CASES
+
+# A test input of ours under tests/cases.
+proc case {name} {
+    global repository
+    return [file join $repository tests cases $name]
+}
+
 # SCRATCH COPIES
 
 # A copy of the product files under build/test, so that a test can damage it.

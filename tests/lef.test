@@ -1,11 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $repository tcl lef.tcl]
 
-proc case {name} {
-    global repository
-    return [file join $repository tests cases $name]
-}
-
 # LIBRARY AND KIT
 
 test lef-landing-committed {every signal pin of the committed LEFs holds a clear Via1 landing} -body {

@@ -2,15 +2,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $repository tcl lef.tcl]
 source [file join $repository tcl route.tcl]
 
-set cases [file join $repository tests cases]
-
 # the runs below write their seconds afresh
 file delete -force [brdyn::path build route summary]
-
-proc case {name} {
-    global cases
-    return [file join $cases $name]
-}
 
 # ARRANGEMENT
 
@@ -115,7 +108,7 @@ test route-log-missing {a missing log fails} -body {
 set pins {br_hsinv_1 {A Y}}
 
 proc check_pair {netlist report} {
-    global cases pins
+    global pins
     set instances [brdyn::route_netlist_instances [case $netlist] {br_hsinv_1}]
     brdyn::check_route_pins $instances [brdyn::route_access [case $report]] $pins \
         [case $netlist] [case $report]
