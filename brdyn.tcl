@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# brdyn command entry: tclsh brdyn.tcl COMMAND [CELL], from the repository root.
 set here [file dirname [file normalize [info script]]]
-foreach part {brdyn views commands ngspice char constraints liberty verilog} {
+foreach part {brdyn views commands ngspice char constraints liberty verilog lef route block} {
     source [file join $here tcl $part.tcl]
 }
 exit [brdyn::main $argv]

@@ -3,7 +3,7 @@ package provide brdyn 0.1
 namespace eval brdyn {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config signoff/brdyn.toml
-    variable commands {views check char all publish test}
+    variable commands {views check char block all publish test}
     variable magicrc {$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}
 
     # a hung tool fails the step; Magic and KLayout take seconds on a cell
@@ -194,7 +194,7 @@ proc brdyn::main {argv} {
         puts stderr [usage]
         return 2
     }
-    set wants [dict get {views 1 check 1 char 1 all 0 publish 0 test 0} $command]
+    set wants [dict get {views 1 check 1 char 1 block 0 all 0 publish 0 test 0} $command]
     set given [llength $arguments]
     if {$command eq "char" && $given > 1} {
         set given 1

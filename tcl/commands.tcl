@@ -84,7 +84,8 @@ proc brdyn::run_jobs {what jobs} {
 }
 
 # Views of every listed cell, then char of every cell at every corner, one process and one run
-# folder a job; the Liberty and Verilog are assembled once all jobs are done.
+# folder a job; the Liberty and Verilog are assembled once all jobs are done, and the block is built
+# from them.
 proc brdyn::command_all {} {
     set cells [library_cells]
     file delete -force [path build char summary]
@@ -111,9 +112,11 @@ proc brdyn::command_all {} {
     }
     write_verilog
     char_summary $cells $corners
+    block_flow
 
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
-    say "all: views and char of [llength $cells] cells at [join $corners {, }] in $seconds s with [workers] workers"
+    say "all: views and char of [llength $cells] cells at [join $corners {, }] and the block in $seconds s\
+        with [workers] workers"
     return 0
 }
 

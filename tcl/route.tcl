@@ -7,12 +7,6 @@ namespace eval brdyn {
     variable route_threads 2
     variable route_seconds 600
 
-    variable block_netlist block/eqsel_r1.v
-    variable block_top eqsel_r1
-    variable block_clock CLK
-    variable block_period 40        ;# ns
-    variable block_utilization 50   ;# %
-
     # GRID, in nm
     # Metal2 tracks (0.42 um) meet the 0.48 um sites at seven phases in 3.36 um, and rows of 3.78 um
     # meet the Metal1 tracks (0.48 um) at eight offsets, 0.06 um apart.
@@ -295,24 +289,20 @@ proc brdyn::route_floorplan {placements length} {
 # RUN
 
 # settings.tcl of a run folder
-proc brdyn::route_settings {flow top liberty extra} {
+proc brdyn::route_settings {top} {
     variable route_threads
     set lines [list \
-        [list set flow $flow] \
         [list set platform [platform_folder]] \
         [list set tech_lef [platform_file lef/sg13g2_tech.lef]] \
         [list set kit_lef [platform_file lef/sg13g2_stdcell.lef]] \
         [list set lefs [our_lefs]] \
-        [list set liberty $liberty] \
         [list set ours [library_cells]] \
         [list set netlist netlist.v] \
+        [list set access_script [path tcl openroad_access.tcl]] \
         [list set top $top] \
         [list set threads $route_threads] \
         [list set ::env(MIN_ROUTING_LAYER) [platform_setting MIN_ROUTING_LAYER]] \
         [list set ::env(MAX_ROUTING_LAYER) [platform_setting MAX_ROUTING_LAYER]]]
-    dict for {name value} $extra {
-        lappend lines [list set $name $value]
-    }
     return [join $lines \n]\n
 }
 
@@ -367,41 +357,9 @@ proc brdyn::route_rows_run {} {
     lassign [route_placements $macros] placements length
     write_file [file join $folder netlist.v] [route_netlist $placements $macros brdyn_route]
     write_file [file join $folder floorplan.tcl] [route_floorplan $placements $length]
-    write_file [file join $folder settings.tcl] [route_settings rows brdyn_route {} {}]
+    write_file [file join $folder settings.tcl] [route_settings brdyn_route]
     lassign [openroad_run $folder rows $route_seconds] status message
     route_verdict $folder 1 $status $message
-}
-
-# The release-one block, placed and routed as a design would be: floorplan, the platform's power
-# grid, placement, a clock tree of kit buffers and routing, under build/route/block.
-proc brdyn::route_block_run {} {
-    variable route_seconds
-    variable block_netlist
-    variable block_top
-    variable block_clock
-    variable block_period
-    variable block_utilization
-    tool openroad
-    set netlist [path $block_netlist]
-    if {![file readable $netlist]} {
-        fail "no block netlist $block_netlist"
-    }
-    set liberty [list [platform_file lib/sg13g2_stdcell_typ_1p20V_25C.lib] [path lib brdyn_tt_1p20V_25C.lib]]
-    if {![file readable [lindex $liberty 1]]} {
-        fail "no Liberty lib/brdyn_tt_1p20V_25C.lib"
-    }
-    set folder [fresh_folder route block]
-    file copy $netlist [file join $folder netlist.v]
-    set extra [dict create \
-        utilization $block_utilization \
-        core_space [platform_setting CORE_MARGIN] \
-        density [platform_setting PLACE_DENSITY] \
-        io_layers [list horizontal [platform_setting IO_PLACER_H] vertical [platform_setting IO_PLACER_V]] \
-        clock_port $block_clock \
-        clock_period $block_period]
-    write_file [file join $folder settings.tcl] [route_settings block $block_top $liberty $extra]
-    lassign [openroad_run $folder block $route_seconds] status message
-    route_verdict $folder 0 $status $message
 }
 
 # The checker speaks first, since it names the pin; a failed run, a time-out say, is added to what it
@@ -704,11 +662,11 @@ proc brdyn::route_pins {cells} {
 
 # A run folder passes only with a clean log, every pin of ours reached and an empty DRC report;
 # coverage asks for every placement of the routing test as well.
-proc brdyn::check_route {folder coverage} {
+proc brdyn::check_route {folder coverage {log openroad.log} {netlist netlist.v}} {
     set cells [library_cells]
-    set log [file join $folder openroad.log]
+    set log [file join $folder $log]
     set report [file join $folder access.rpt]
-    set netlist [file join $folder netlist.v]
+    set netlist [file join $folder $netlist]
 
     # the report's placements name the pins of an early DRT-0073
     set placements [dict create]

@@ -200,8 +200,4 @@ test route-rows {every listed cell routes clean at every phase, offset and orien
     brdyn::route_rows_run
 } -result {}
 
-test route-block {the release-one block is placed, clocked and routed with every pin of ours reached} -body {
-    brdyn::route_block_run
-} -result {}
-
 cleanupTests
