@@ -12,5 +12,6 @@ if {$failed} {
     error "pin access failed: $message"
 }
 detailed_route -output_drc drc.rpt -no_pin_access -verbose 1
+check_antennas -report_file antenna.rpt
 
 write_db 4_route.odb

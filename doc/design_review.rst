@@ -85,8 +85,12 @@ is open, and it stands in signoff/pending until that step exists and passes.
      - high
      - No odd inversion between domino stages ('Part 9: Dynamic CMOS', section Domino logic). A kit inverter followed
        by br_hsinv_2 buffers the select.
-     - open: the demo block (an Icarus gate-level run with a == b, p = 0, q = 1 expecting y = 0 and no X, and OpenSTA
-       with no non-rising violation at the mux)
+     - Partly, on the release-one block, whose select is br_dand2_f1 on eq and on ne behind sg13g2_inv_1 then
+       br_hsinv_1. ``block-eqsel-function`` (tests/block.test) runs it at gate level with a == b, p = 0 and
+       q = 0xff among its vectors, expecting y = 0 and no X. ``block-sta-stated-tt`` and ``-ss``
+       (tests/block_sta.test) time the routed block with OpenSTA and find the race from every domino stage to
+       the next met, and ``block-sta-planted-inverter-tt`` and ``-ss`` report one kit inverter between two
+       domino stages. Open: the same on br_dmux4_f1 in the full block (plan:block:full).
    * - L3
      - With inputs high as CLK falls, X of br_dand2_u1 sat at 0.18 V with 171 uA through the gate. In an f1 to u1 pair
        at ss, Y fell 238 ps after CLK instead of 112 ps, so an arc from CLK alone is 2.1x early (the plan review's
@@ -395,7 +399,7 @@ a later part stands in signoff/pending under its key.
        widths and characterised again. br_hsinv_1's pins were already 0.26 um wide.
      - ``lef-landing-committed`` (tests/lef.test) on every committed LEF; ``route-rows`` (tests/route.test),
        every listed cell at the seven Metal2 phases, eight row offsets and four orientations between
-       sg13g2_inv_1 and sg13g2_nand2_1, each pin on a net that leaves its row, through detailed routing;
-       ``route-block``, the 197-instance block placed, clocked and routed. Both routed with every pin of
-       ours reached and no violation on the committed LEFs, in runs of tests/route.test on the working
-       tree of 2026-12-21 after commit 09dfa7b.
+       sg13g2_inv_1 and sg13g2_nand2_1, each pin on a net that leaves its row, through detailed routing,
+       with every pin of ours reached and no violation on the committed LEFs, in runs of tests/route.test on
+       the working tree of 2026-12-21 after commit 09dfa7b. ``block-flow-clean`` (tests/block_flow.test)
+       on the 197-instance block that ``all`` places, clocks and routes from build/lef.

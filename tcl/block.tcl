@@ -232,6 +232,12 @@ proc brdyn::block_figures {folder} {
     dict set figures wire_um [lindex $lengths end]
     set counts [regexp -all -inline -line {^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$} $text]
     dict set figures violations [lindex $counts end]
+    foreach {key code kind} {antenna_nets ANT-0002 net antenna_pins ANT-0001 pin} {
+        if {![regexp -line "^\\\[INFO $code\\\] Found (\\d+) $kind violations\\.\$" $text -> count]} {
+            fail "no antenna $kind count in [relative $log]"
+        }
+        dict set figures $key $count
+    }
     set inaccessible 0
     dict for {key entry} [route_access [file join $folder access.rpt]] {
         if {[lindex $entry 4] == 0} {
@@ -242,7 +248,7 @@ proc brdyn::block_figures {folder} {
     return $figures
 }
 
-proc brdyn::block_report {figures steps} {
+proc brdyn::block_report {figures steps timing} {
     set lines {}
     lappend lines "cell instances"
     dict for {cell count} [dict get $figures instances] {
@@ -255,6 +261,13 @@ proc brdyn::block_report {figures steps} {
     lappend lines [format "wire length %s um" [dict get $figures wire_um]]
     lappend lines "router violations [dict get $figures violations]"
     lappend lines "pins of ours without access [dict get $figures inaccessible]"
+    lappend lines "antenna violations [dict get $figures antenna_nets] nets, [dict get $figures antenna_pins] pins"
+    lappend lines "" "corner highest_MHz stated_MHz race_slack_ns latch_hold_slack_ns"
+    dict for {corner numbers} $timing {
+        lappend lines [format "%-6s %11s %10s %13s %19s" $corner [dict get $numbers clock_mhz] \
+            [dict get $numbers stated_clock_mhz] [dict get $numbers race_slack_ns] \
+            [dict get $numbers latch_hold_slack_ns]]
+    }
     lappend lines "" "step seconds peak_MB"
     foreach {step seconds kilobytes} $steps {
         lappend lines [format "%-12s %7.1f %7s" $step $seconds \
@@ -293,8 +306,18 @@ proc brdyn::block_flow {} {
     lappend steps stream [block_stream $folder $views] -
     block_picture $folder
 
+    set timing [dict create]
+    foreach corner [dict keys [corners]] {
+        set begin [clock milliseconds]
+        dict set timing $corner [block_timing $corner]
+        lappend steps "sta $corner" [expr {([clock milliseconds] - $begin) / 1000.0}] -
+    }
+
     set figures [block_figures $folder]
-    write_file [file join $folder report.txt] [block_report $figures $steps]
+    write_file [file join $folder report.txt] [block_report $figures $steps $timing]
+    if {[dict get $figures antenna_nets] > 0 || [dict get $figures antenna_pins] > 0} {
+        fail "the routed block has antenna violations (build/block/antenna.rpt)"
+    }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     write_file [file join $folder summary] [format "block %.1f\n" $seconds]
     return $figures

@@ -203,9 +203,9 @@ proc brdyn::command_publish {} {
 
 # TEST
 
-# Each test file runs in its own tclsh; a file that crashes or prints no totals counts as a failure.
-# A failing test named in tests/known_misses is counted apart and does not fail the run; a test named
-# there that did not fail does.
+# Each test file runs in its own tclsh, as many at once as there are cores; a file that crashes or
+# prints no totals counts as a failure. A failing test named in tests/known_misses is counted apart and
+# does not fail the run; a test named there that did not fail does.
 proc brdyn::command_test {} {
     set files [lsort [glob -nocomplain -directory [path tests] *.test]]
     if {[llength $files] == 0} {
@@ -217,12 +217,15 @@ proc brdyn::command_test {} {
     set skipped 0
     set broken {}
     set failing {}
+    set jobs [dict create]
+    foreach file $files {
+        dict set jobs [file tail $file] [list [info nameofexecutable] $file]
+    }
+    set results [parallel $jobs [workers]]
     foreach file $files {
         set name [file tail $file]
-        set log [path build test [file rootname $name].log]
-        file mkdir [file dirname $log]
-        catch {exec [info nameofexecutable] $file < /dev/null > $log 2>@1}
-        set text [read_file $log]
+        set text [lindex [dict get $results $name] 1]
+        write_file [path build test [file rootname $name].log] $text
         puts -nonewline $text
         if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
                 $text -> total pass skip miss]} {

@@ -55,10 +55,10 @@ proc in_root {root body} {
 
 # THE ROUTED BLOCK
 
-test block-flow-clean {the router ends with no violation and every pin of ours has access} -body {
+test block-flow-clean {the router ends with no violation, every pin of ours has access and no net breaks an antenna rule} -body {
     set figures [brdyn::block_figures $folder]
-    list [dict get $figures violations] [dict get $figures inaccessible]
-} -result {0 0}
+    lmap key {violations inaccessible antenna_nets antenna_pins} {dict get $figures $key}
+} -result {0 0 0 0}
 
 test block-flow-every-cell {the block places every listed cell} -body {
     set instances [dict get [brdyn::block_figures $folder] instances]

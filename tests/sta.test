@@ -1,15 +1,9 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $repository tcl liberty.tcl]
+source [file join $repository tcl sta.tcl]
 
 set cases [file join $repository tests cases]
 set sdc [file join $repository sdc brdyn.sdc]
-
-set project_liberty [file join $repository build lib]
-
-set corners {
-    tt {brdyn_tt_1p20V_25C.lib sg13g2_stdcell_typ_1p20V_25C.lib}
-    ss {brdyn_ss_1p08V_125C.lib sg13g2_stdcell_slow_1p08V_125C.lib}
-}
 
 # CLOCK AND BOUNDARY
 # Port D of a register, and any other port a case names with -rise, is launched 0.2 ns after CLK rises.
@@ -45,17 +39,6 @@ set_load @load [all_outputs]
 
 # RUNS
 
-proc corner_libraries {corner} {
-    global corners project_liberty
-    lassign [dict get $corners $corner] project kit
-    set project [file join $project_liberty $project]
-    if {![file readable $project]} {
-        brdyn::fail "Liberty $project is missing"
-    }
-    set kit [brdyn::pdk_file "\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/$kit"]
-    return [list $kit $project]
-}
-
 # Runs OpenSTA on one netlist of tests/cases and returns its log. Each report is printed after a line
 # "== LABEL" so that a missing report shows as a missing section. -setup adds SDC lines after CLK is
 # made, and -settings sets brdyn.sdc's variables after the ports are listed by their launch edge.
@@ -64,7 +47,7 @@ proc run_sta {name corner netlist reports args} {
     set options [dict create -sdc 1 -clock CLK -settings {} -setup {} \
         -waveform [list 0 [expr {$period / 2}]] -rise D]
     set options [dict merge $options $args]
-    lassign [corner_libraries $corner] kit project
+    lassign [brdyn::sta_libraries $corner] kit project
     set clock [dict get $options -clock]
 
     set setup [string map [list \
@@ -109,44 +92,13 @@ proc sta_error {name corner netlist args} {
     return $text
 }
 
-# Warning and Error lines of a log.
-proc complaints {log} {
-    return [lsearch -all -inline -regexp [split $log \n] {^(Warning|Error)}]
-}
-
 # PARSING
-
-proc section {log label} {
-    set start [string first "== $label\n" $log]
-    if {$start < 0} {
-        brdyn::fail "OpenSTA printed no report $label"
-    }
-    set start [expr {$start + [string length "== $label\n"]}]
-    set end [string first "\n== " $log $start]
-    if {$end < 0} {
-        set end [string length $log]
-    }
-    return [string range $log $start $end-1]
-}
 
 # Slack of the one path in a report_checks section, which must start at instance from and end at to.
 proc path_slack {log label from to} {
-    set text [section $log $label]
-    if {[string match "*No paths found*" $text]} {
-        brdyn::fail "$label: OpenSTA found no path"
-    }
-    set starts [regexp -all -inline -line {^Startpoint: (\S+) } $text]
-    set ends [regexp -all -inline -line {^Endpoint: (\S+) } $text]
-    set slacks [regexp -all -inline -line {^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$} $text]
-    if {[llength $starts] != 2 || [llength $ends] != 2 || [llength $slacks] != 3} {
-        brdyn::fail "$label: cannot read one path with its slack from the report"
-    }
-    if {[lindex $starts 1] ne $from || [lindex $ends 1] ne $to} {
-        brdyn::fail "$label: path from [lindex $starts 1] to [lindex $ends 1], not from $from to $to"
-    }
-    lassign $slacks match slack state
-    if {($slack < 0) != ($state eq "VIOLATED")} {
-        brdyn::fail "$label: slack $slack reported as $state"
+    lassign [brdyn::sta_path $log $label] start end slack
+    if {$start ne $from || $end ne $to} {
+        brdyn::fail "$label: path from $start to $end, not from $from to $to"
     }
     return $slack
 }
@@ -155,32 +107,9 @@ proc verdict {slack} {
     return [expr {$slack < 0 ? "violated" : "met"}]
 }
 
-# Rows of a report_check_types -min_pulse_width -violators section, as a dict "PIN PHASE" -> slack. A line
-# that is neither a row nor part of the table heading is an error.
-proc pulse_rows {log label} {
-    set rows [dict create]
-    foreach line [split [section $log $label] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [regexp {^-+$} $line] || [regexp {^Required\s+Actual$} $line]
-                || [regexp {^Pin\s+Width\s+Width\s+Slack$} $line]} {
-            continue
-        }
-        set number {(-?\d+\.\d+)}
-        if {![regexp "^(\\S+) \\((high|low)\\)\\s+$number\\s+$number\\s+$number \\((MET|VIOLATED)\\)\$" \
-                $line match pin phase required actual slack state]} {
-            brdyn::fail "$label: cannot read '$line'"
-        }
-        if {($slack < 0) != ($state eq "VIOLATED")} {
-            brdyn::fail "$label: slack $slack on $pin reported as $state"
-        }
-        dict set rows "$pin $phase" $slack
-    }
-    return $rows
-}
-
 # The smallest figure of the CLK min_pulse_width table of br_dand2_f1 for one phase.
 proc least_width {corner phase} {
-    set text [brdyn::read_file [lindex [corner_libraries $corner] 1]]
+    set text [brdyn::read_file [lindex [brdyn::sta_libraries $corner] 1]]
     set table [dict get {high rise_constraint low fall_constraint} $phase]
     set entry [brdyn::liberty_table $text br_dand2_f1 CLK CLK min_pulse_width $table]
     return [tcl::mathfunc::min {*}[concat {*}[dict get $entry values]]]
@@ -234,16 +163,16 @@ proc hold_verdict {args} {
     return [verdict [hold_slack {*}$args]]
 }
 
-foreach corner [dict keys $corners] {
+foreach corner [dict keys $brdyn::sta_corners] {
     test sta-clean-$corner "OpenSTA reads both libraries and brdyn.sdc without a warning in every legal case at $corner" -body {
         set found {}
         dict for {name case} $legal_cases {
             lassign $case netlist options
             set log [run_sta clean_$name $corner $netlist {end {puts finished}} {*}$options]
-            if {[string trim [section $log end]] ne "finished"} {
+            if {[string trim [brdyn::sta_section $log end]] ne "finished"} {
                 brdyn::fail "OpenSTA did not finish $name"
             }
-            lappend found {*}[complaints $log]
+            lappend found {*}[brdyn::sta_complaints $log]
         }
         set found
     } -result {}
@@ -294,7 +223,7 @@ foreach corner [dict keys $corners] {
         set found {}
         foreach {name netlist} {port_unlisted sta_flop inverter_unlisted sta_inverter} {
             set log [run_sta $name $corner $netlist {end {puts finished}} -rise {D B} -settings $empty]
-            lappend found [regsub -all {\s+} [complaints $log] " "]
+            lappend found [regsub -all {\s+} [brdyn::sta_complaints $log] " "]
         }
         set found
     } -match glob -result {{{Warning: brdyn.sdc, input ports B reach a domino data pin *}} {{Warning: brdyn.sdc, input ports A, B, C reach *}}}
@@ -342,7 +271,7 @@ foreach corner [dict keys $corners] {
                     latch_low sta_latch_low {} [dict get {high domino/CLK low {domino/CLK latch/GATE_N}} $phase]] {
                 set log [run_sta pulse_${phase}_$name $corner $netlist [list widths $pulse_widths] \
                     -waveform $waveform {*}$options]
-                set rows [pulse_rows $log widths]
+                set rows [brdyn::sta_pulse_rows $log widths]
                 foreach pin $pins {
                     if {[dict exists $rows "$pin $phase"]} {
                         lappend results "$pin [verdict [dict get $rows "$pin $phase"]]"
