@@ -173,7 +173,7 @@ foreach corner [dict keys $brdyn::sta_corners] {
 # tests/cases/block_sta.log is a short log in OpenSTA's form, at a period of 2 ns.
 
 proc case_log {} {
-    return [brdyn::read_file [case block_sta.log]]
+    return [brdyn::read_file [case block_sta_log.txt]]
 }
 
 # The case log with the text of one section replaced.
