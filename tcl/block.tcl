@@ -121,14 +121,36 @@ proc brdyn::block_stage {folder stage} {
     if {$status} {
         fail "block $stage: $message"
     }
-    if {![file readable $usage]
-            || ![regexp {(?:^|\n)([\d.]+) (\d+)\s*$} [read_file $usage] -> seconds kilobytes]} {
-        fail "block $stage: no time and memory in [relative $usage]"
-    }
     if {![file exists [file join $folder $stage.odb]]} {
         fail "block $stage wrote no $stage.odb ([relative $log])"
     }
+    return [read_usage $usage $stage]
+}
+
+# Seconds and peak kilobytes as GNU time writes them with -f "%e %M", after any line of its own.
+proc brdyn::read_usage {file step} {
+    if {![file readable $file]
+            || ![regexp {(?:^|\n)([\d.]+) (\d+)\s*$} [read_file $file] -> seconds kilobytes]} {
+        fail "block $step: no time and memory in [relative $file]"
+    }
     return [list $seconds $kilobytes]
+}
+
+# The largest peak of the OpenSTA runs under a folder, in kilobytes.
+proc brdyn::timing_peak {folder} {
+    set peak 0
+    set found 0
+    foreach file [glob -nocomplain -directory $folder */peak */*/peak] {
+        if {![regexp {(?:^|\n)(\d+)\s*$} [read_file $file] -> kilobytes]} {
+            fail "no peak memory in [relative $file]"
+        }
+        set peak [expr {max($peak, $kilobytes)}]
+        incr found
+    }
+    if {$found == 0} {
+        fail "no OpenSTA run under [relative $folder] gave its peak memory"
+    }
+    return $peak
 }
 
 # STREAM
@@ -148,19 +170,18 @@ proc brdyn::block_stream {folder views} {
         --reference-dir $folder --map-files [platform_file sg13g2.map]
 
     set log [file join $folder 6_merge.log]
-    set start [clock milliseconds]
-    run $log [tool klayout] -zz -rd design_name=$block_top \
+    set usage [file join $folder stream.time]
+    run $log [tool time] -f "%e %M" -o $usage [tool klayout] -zz -rd design_name=$block_top \
         -rd in_def=[file join $folder 6_final.def] \
         -rd in_files=[join [concat [list [pdk_file $kit_gds]] [dict get $views gds]] { }] \
         -rd seal_file= -rd out_file=[file join $folder 6_final.gds] \
         -rd tech_file=$tech -rd layer_map=[platform_file sg13g2.map] \
         -r [file join $util def2stream.py]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     check_stream_log $log
     if {![file exists [file join $folder 6_final.gds]]} {
         fail "block stream wrote no 6_final.gds ([relative $log])"
     }
-    return $seconds
+    return [read_usage $usage stream]
 }
 
 proc brdyn::check_stream_log {log} {
@@ -270,8 +291,7 @@ proc brdyn::block_report {figures steps timing} {
     }
     lappend lines "" "step seconds peak_MB"
     foreach {step seconds kilobytes} $steps {
-        lappend lines [format "%-12s %7.1f %7s" $step $seconds \
-            [expr {$kilobytes eq "-" ? "-" : [format %.0f [expr {$kilobytes / 1024.0}]]}]]
+        lappend lines [format "%-12s %7.1f %7.0f" $step $seconds [expr {$kilobytes / 1024.0}]]
     }
     return [join $lines \n]\n
 }
@@ -303,14 +323,15 @@ proc brdyn::block_flow {} {
             check_route $folder 0 4_route.log $netlist
         }
     }
-    lappend steps stream [block_stream $folder $views] -
+    lappend steps stream {*}[block_stream $folder $views]
     block_picture $folder
 
     set timing [dict create]
     foreach corner [dict keys [corners]] {
         set begin [clock milliseconds]
         dict set timing $corner [block_timing $corner]
-        lappend steps "sta $corner" [expr {([clock milliseconds] - $begin) / 1000.0}] -
+        lappend steps "sta $corner" [expr {([clock milliseconds] - $begin) / 1000.0}] \
+            [timing_peak [file join $folder sta_$corner]]
     }
 
     set figures [block_figures $folder]

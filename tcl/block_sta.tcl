@@ -44,7 +44,8 @@ proc brdyn::block_sta_run {folder corner period netlist spef sdc_files} {
     write_file [file join $folder settings.tcl] [join $settings \n]\n
     set log [file join $folder sta.log]
     with_folder $folder {
-        run $log [tool sta] -no_init -no_splash -threads 1 -exit [path $block_sta_script]
+        run $log [tool time] -f %M -o peak [tool sta] -no_init -no_splash -threads 1 -exit \
+            [path $block_sta_script]
     }
     return [read_block_log [read_file $log] $period]
 }

@@ -66,15 +66,21 @@ proc brdyn::run_within {seconds log args} {
     if {$status == 0} {
         return
     }
+
+    # a run under GNU time (time -f FORMAT -o FILE program ...) is named by its program
+    set program [lindex $args 0]
+    if {[file tail $program] eq "time" && [lindex $args 1] eq "-f" && [lindex $args 3] eq "-o"} {
+        set program [lindex $args 5]
+    }
     set code [lindex [dict get $options -errorcode] 0]
     if {$code eq "CHILDSTATUS"} {
         set exit [lindex [dict get $options -errorcode] 2]
         if {$exit == 124} {
-            fail "[file tail [lindex $args 0]] timed out after $seconds s (log [relative $log])"
+            fail "[file tail $program] timed out after $seconds s (log [relative $log])"
         }
-        fail "[file tail [lindex $args 0]] exited with status $exit (log [relative $log])"
+        fail "[file tail $program] exited with status $exit (log [relative $log])"
     }
-    fail "[file tail [lindex $args 0]] failed: $result (log [relative $log])"
+    fail "[file tail $program] failed: $result (log [relative $log])"
 }
 
 proc brdyn::read_file {file} {

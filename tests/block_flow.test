@@ -198,6 +198,43 @@ test block-flow-report-garbled {a final report line that does not read fails} -b
     brdyn::block_figures [case block_flow_garbled]
 } -returnCodes error -match glob -result {*final.rpt: 'instances br_dbuf_f1 forty-eight' does not read}
 
+test block-flow-usage {a step's seconds and peak memory are read after GNU time's own line} -body {
+    set file [file join $repository build test block_flow_usage.time]
+    brdyn::write_file $file "Command exited with non-zero status 1\n12.34 56789\n"
+    brdyn::read_usage $file 4_route
+} -result {12.34 56789}
+
+test block-flow-usage-garbled {a usage file without seconds and memory fails} -body {
+    set file [file join $repository build test block_flow_usage_garbled.time]
+    brdyn::write_file $file "Command terminated by signal 9\n"
+    brdyn::read_usage $file 4_route
+} -returnCodes error -match glob -result {block 4_route: no time and memory in *}
+
+# Two runs with unequal peaks, written in both orders.
+proc peaks {name first second} {
+    global repository
+    set folder [file join $repository build test block_flow_peaks_$name]
+    file delete -force $folder
+    brdyn::write_file [file join $folder period_a peak] "$first\n"
+    brdyn::write_file [file join $folder period_b peak] "$second\n"
+    brdyn::timing_peak $folder
+}
+
+test block-flow-peak-first {the larger peak is taken when it comes first} -body {
+    peaks first 300 100
+} -result 300
+
+test block-flow-peak-second {the larger peak is taken when it comes second} -body {
+    peaks second 100 300
+} -result 300
+
+test block-flow-peak-none {a timing folder without any peak fails} -body {
+    set folder [file join $repository build test block_flow_peaks_none]
+    file delete -force $folder
+    file mkdir [file join $folder period_a]
+    brdyn::timing_peak $folder
+} -returnCodes error -match glob -result {no OpenSTA run under * gave its peak memory}
+
 test block-flow-argument {block takes no cell} -body {
     brdyn_in $repository block br_hsinv_1
 } -match glob -result {2 {brdyn: block takes no argument*}}
