@@ -4,10 +4,10 @@ brdyn datasheet
 brdyn is a library of footed and footless domino cells for IHP SG13G2 at 1.2 V. The cells sit in the
 rows of sg13g2_stdcell, abut its cells on the same template and are placed and routed like them. All
 devices are sg13_lv_nmos and sg13_lv_pmos. The library is characterised at two corners and is not signed
-off yet. In the CI run of 2026-12-21 on commit 2221021, ``signoff run signoff/brdyn.toml`` ended SIGNOFF
-OPEN: its lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults checks
-passed, and routed and spec stayed open, as signoff/pending lists. Its goals check did not apply, since
-no goal has a bound.
+off yet. In the CI run of 2026-12-21 on commit bdb4ab8, ``signoff run signoff/brdyn.toml`` ended SIGNOFF
+OPEN: its lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, rebuilt and faults
+checks passed, and spec stayed open, as signoff/pending lists. Its goals check did not apply, since no
+goal has a bound.
 
 .. list-table::
    :header-rows: 1
@@ -851,6 +851,157 @@ cycle, from build/char/br_dor2_f1/CORNER/constraints.log of the CI run of 2026-1
    * - min_pulse_width, CLK low
      - 158.7 ps
      - 238.0 ps
+
+Demo block
+----------
+
+The release-one block, block/eqsel_r1.v, is the 8-bit equality-and-select datapath y = (a == b) ? p : q
+with eq and done outputs, built from the four release-one cells and the kit's latches. Inputs pass
+sg13g2_dllrq_1 latches that are open while CLK is low, so they are still during evaluate. br_hsinv_1 and
+br_dbuf_f1 make the dual rails, two br_dand2_f1 into a br_dor2_f1 give each bit's eq and ne rails, and
+three levels of br_dand2_f1 and br_dor2_f1 reduce them. Each select is sg13g2_inv_1 then br_hsinv_1, so
+no path between domino stages has an odd number of inversions. br_dand2_f1 and br_dor2_f1 select p or q,
+br_dor2_f1 gives done, and sg13g2_dlhq_1 latches, open while CLK is high, hold the outputs. The kit has
+no low-enable latch without a reset, so RESET_B of the input latches is tied high through a
+sg13g2_tiehi that the flow inserts.
+
+``tclsh brdyn.tcl block`` places and routes it with OpenROAD on the platform's floorplan, power grid and
+tracks, builds the clock tree of kit buffers with every domino CLK pin and latch enable a sink, fills
+with sg13g2_fill cells, extracts a SPEF with OpenRCX and merges the kit's GDS and ours with the
+platform's KLayout scripts. The figures below are from build/block/report.txt, the OpenSTA runs under
+build/block and the logs of tests/block_sta.test and tests/block_path.test in the CI run of 2026-12-21
+on commit bdb4ab8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - instances
+   * - br_dbuf_f1
+     - 48
+   * - br_dand2_f1
+     - 55
+   * - br_dor2_f1
+     - 32
+   * - br_hsinv_1
+     - 18
+   * - sg13g2_inv_1
+     - 2
+   * - sg13g2_dllrq_1
+     - 32
+   * - sg13g2_dlhq_1
+     - 10
+   * - sg13g2_tiehi
+     - 1
+   * - sg13g2_buf_4, clock tree
+     - 33
+   * - sg13g2_buf_16, clock tree
+     - 16
+   * - sg13g2_fill_1, _2, _4 and _8
+     - 289
+
+The die is 122.42 um square around a core of 86.88 x 83.16 um, which the platform's power ring needs.
+The cells take 5033 um2, 70% of the core, of which the clock tree's buffers are about a quarter (16
+sg13g2_buf_16 at 45.4 um2 and 33 sg13g2_buf_4 at 14.5 um2). The signal wiring is 6159 um long. The
+detailed router ends with no violation, every pin of ours has an access point, and check_antennas
+finds no violation. ``signoff run`` passes its routed check on 6_final.gds, DRC and LVS of the whole
+block.
+
+OpenSTA times the routed netlist with the SPEF, the kit's Liberty and ours, block/eqsel_r1.sdc and then
+sdc/brdyn.sdc, with a propagated clock at 50% duty. The inputs arrive 0.2 ns after CLK falls and the
+outputs are due 0.2 ns before the next rise. The highest clock is found by halving a bracket of 1 to 9 ns
+ten times, with both ends timed, and is the highest at which every setup, hold and pulse-width check is
+met. The stated clock is the one the block is tested at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - highest clock
+     - stated clock
+     - precharge race, least slack
+     - output latch hold, least slack
+   * - tt
+     - 542.4 MHz (1.844 ns)
+     - 500 MHz
+     - 90 ps, rail_p1 to take_p1/B
+     - 135 ps, choose2 to latch_y2/D
+   * - ss
+     - 347.8 MHz (2.875 ns)
+     - 312.5 MHz
+     - 162 ps, take_q0 to choose0/B
+     - 229 ps, choose2 to latch_y2/D
+
+The race covers all 174 domino data pins driven by a domino stage and the latch hold all 10 output
+latches. The output latches open as CLK rises and let the domino outputs borrow into the high phase, so
+the highest clock is set by latch_y5's setup at the close, 82 ps at tt and 163 ps at ss at the stated
+clocks. A copy with one sg13g2_inv_1 between two domino stages fails the race by 826 ps at tt, and a copy
+with a port in brdyn_rise_ports on a domino data pin fails hold by 1328 ps (tests/block_sta.test). One
+SPEF, from OpenRCX's single corner, serves tt and ss, and the ff corner, where the latch hold against the
+precharge is tightest, is not timed yet (plan:corner:ff).
+
+The worst domino path at tt runs from rail_bl7's CLK through the ne tree and the q select to
+latch_y5's D. ngspice on the extracted cells of that path, each net loaded by its SPEF capacitance and the
+Liberty capacitance of its other pins, agrees with OpenSTA within 1% overall and 4% in each stage
+(tests/block_path.test):
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - arc
+     - OpenSTA
+     - ngspice
+   * - rail_bl7, br_dbuf_f1
+     - CLK rise to Y rise
+     - 70.5 ps
+     - 68.7 ps
+   * - above7, br_dand2_f1
+     - B rise to Y rise
+     - 56.5 ps
+     - 57.3 ps
+   * - differ7, br_dor2_f1
+     - A rise to Y rise
+     - 58.6 ps
+     - 59.7 ps
+   * - differ_pair3, br_dor2_f1
+     - B rise to Y rise
+     - 59.3 ps
+     - 59.7 ps
+   * - differ_quad1, br_dor2_f1
+     - B rise to Y rise
+     - 56.6 ps
+     - 56.8 ps
+   * - differ_all, br_dor2_f1
+     - B rise to Y rise
+     - 61.6 ps
+     - 62.0 ps
+   * - buffer_ne_kit, sg13g2_inv_1
+     - A rise to Y fall
+     - 29.2 ps
+     - 28.1 ps
+   * - buffer_ne_skewed, br_hsinv_1
+     - A fall to Y rise
+     - 151.8 ps
+     - 151.9 ps
+   * - take_q5, br_dand2_f1
+     - A rise to Y rise
+     - 95.1 ps
+     - 94.9 ps
+   * - choose5, br_dor2_f1
+     - B rise to Y rise
+     - 62.1 ps
+     - 63.5 ps
+   * - total
+     -
+     - 701.6 ps
+     - 702.6 ps
+
+With the seven other select pins on the select buffer's net simulated as cells instead of capacitors,
+the br_hsinv_1 stage takes 122.9 ps, 19% less than OpenSTA's. char gives a data pin the charge of a
+whole rise as its capacitance, which overstates the load at the 50% point, so max paths are timed late
+and a min-delay check would be early. This is a known miss (block-path-fanout-cells) and open as
+plan:model:input_cap.
 
 Characterisation
 ----------------

@@ -80,14 +80,16 @@ is 0.42 um (mod 0.48) more than the one below, so one stack gives the N rows the
 0.06 um and the FS rows the odd ones. The second stack starts one row height above the first, which
 swaps the two sets.
 
-``route-block`` (tests/route.test) takes the release-one block, block/eqsel_r1.v with 197 instances,
-through floorplan, the platform's taps and power grid, placement, a clock tree of sg13g2_buf_* and
-routing, and applies the same checks. On the LEFs of the 0.16 um pins, before the cells were redrawn,
-both runs stopped in pin access on br_dbuf_f1's A alone: 128 of its 224 placements in the rows (at
-Metal2 phases 0, 2, 3 and 6 in N and FS, and 0, 3, 4 and 6 in FN and S, at every row offset), and 22
+The release-one block, block/eqsel_r1.v with 197 instances, went through floorplan, the platform's
+taps and power grid, placement, a clock tree of sg13g2_buf_* and routing in a trial run of
+tests/route.test, with the same checks. On the LEFs of the 0.16 um pins, before the cells were
+redrawn, both runs stopped in pin access on br_dbuf_f1's A alone: 128 of its 224 placements in the rows
+(at Metal2 phases 0, 2, 3 and 6 in N and FS, and 0, 3, 4 and 6 in FN and S, at every row offset), and 22
 instances named in the block. On the committed LEFs both reach every pin of ours and end detailed
 routing with no violation. These results come from runs of tests/route.test on the working tree of
-2026-12-21, before and after the redraw in commit 09dfa7b.
+2026-12-21, before and after the redraw in commit 09dfa7b. The block is now built by ``tclsh brdyn.tcl
+block`` from build/lef, and ``block-flow-clean`` (tests/block_flow.test) applies the same pin checks to
+it (datasheet, section Demo block).
 
 pSD strips
 ----------
