@@ -21,9 +21,3 @@ proc load_stage {odb} {
     }
     read_db $odb
 }
-
-proc connect_supplies {} {
-    add_global_connection -net VDD -pin_pattern {^VDD$} -power
-    add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-    global_connect
-}

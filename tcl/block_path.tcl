@@ -1,7 +1,5 @@
 namespace eval brdyn {
     variable block_path_corner tt
-    variable block_path_kit_liberty {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib}
-    variable block_path_project_liberty build/lib/brdyn_tt_1p20V_25C.lib
     variable block_path_bench benches/block_path.sp
 
     variable block_path_period 40.0   ;# ns, high for the first half
@@ -56,17 +54,16 @@ puts "== end"
 }
 
 proc brdyn::block_path_sta {folder netlist spef {top eqsel_r1}} {
-    variable block_path_kit_liberty
-    variable block_path_project_liberty
+    variable block_path_corner
     variable block_path_period
     variable block_path_sta_template
-    set project [path $block_path_project_liberty]
-    foreach file [list $netlist $project {*}[expr {$spef eq "" ? {} : [list $spef]}]] {
+    lassign [sta_libraries $block_path_corner] kit project
+    foreach file [list $netlist {*}[expr {$spef eq "" ? {} : [list $spef]}]] {
         if {![file readable $file]} {
             fail "no [relative $file]"
         }
     }
-    set script [string map [list @kit [list [pdk_file $block_path_kit_liberty]] @project [list $project] \
+    set script [string map [list @kit [list $kit] @project [list $project] \
         @netlist [list $netlist] @top $top @period $block_path_period @half [expr {$block_path_period / 2}] \
         @spef [expr {$spef eq "" ? "" : [list read_spef $spef]}]] $block_path_sta_template]
     file mkdir $folder
@@ -74,25 +71,24 @@ proc brdyn::block_path_sta {folder netlist spef {top eqsel_r1}} {
     set log [file join $folder sta.log]
     run $log [tool sta] -no_init -no_splash -exit [file join $folder sta.tcl]
     set text [read_file $log]
-    set complaints [lsearch -all -inline -regexp [split $text \n] {^(Warning|Error)}]
+    set complaints [sta_complaints $text]
     if {[llength $complaints] > 0} {
         fail "OpenSTA: [lindex $complaints 0] (log [relative $log])"
     }
     return $text
 }
 
-# The text between "== label" and the next such line.
-proc brdyn::block_path_section {text label} {
-    set lines [split $text \n]
-    set start [lsearch -exact $lines "== $label"]
-    if {$start < 0} {
-        fail "OpenSTA printed no section $label"
-    }
-    set end [lsearch -start [expr {$start + 1}] -regexp $lines {^== }]
-    if {$end < 0} {
-        fail "OpenSTA's section $label has no end"
-    }
-    return [join [lrange $lines $start+1 $end-1] \n]
+# The pin list and the path reports of a run's log, which must reach its end line.
+proc brdyn::block_path_sections {text} {
+    sta_section $text end
+    return [list [sta_section $text pins] [sta_section $text paths]]
+}
+
+# Our Liberty and the kit's, as the path's cells look them up.
+proc brdyn::block_path_libraries {} {
+    variable block_path_corner
+    lassign [sta_libraries $block_path_corner] kit project
+    return [dict create kit [read_file $kit] project [read_file $project]]
 }
 
 # PINS
@@ -848,20 +844,18 @@ proc brdyn::block_path_compare_stages {stages} {
 # place of their Liberty pin capacitance. Returns the path's ends, the stages with both delays and
 # the totals, and prints them as a table; block_path_compare and block_path_compare_stages judge them.
 proc brdyn::block_path {netlist spef folder {fanout liberty} {top eqsel_r1}} {
-    variable block_path_kit_liberty
-    variable block_path_project_liberty
     file delete -force $folder
     file mkdir $folder
 
     set text [block_path_sta [file join $folder sta] $netlist $spef $top]
-    set paths [block_path_reports [block_path_section $text paths]]
+    lassign [block_path_sections $text] pins reports
+    set paths [block_path_reports $reports]
     set path [block_path_longest $paths]
     block_path_select_buffer $path
     set clock_margin [block_path_clock_first $path [block_path_latencies $paths]]
-    set nets [block_path_pins [block_path_section $text pins]]
+    set nets [block_path_pins $pins]
     set wires [expr {$spef eq "" ? {} : [block_path_spef $spef]}]
-    set libraries [dict create kit [read_file [pdk_file $block_path_kit_liberty]] \
-        project [read_file [path $block_path_project_liberty]]]
+    set libraries [block_path_libraries]
     set stages [block_path_loads [dict get $path stages] $nets $wires $libraries]
     set cells {}
     if {$fanout eq "cells"} {

@@ -1,25 +1,12 @@
-namespace eval brdyn {
-    # our Liberty and the kit's at each corner
-    variable sta_corners {
-        tt {brdyn_tt_1p20V_25C.lib sg13g2_stdcell_typ_1p20V_25C.lib}
-        ss {brdyn_ss_1p08V_125C.lib sg13g2_stdcell_slow_1p08V_125C.lib}
-    }
-}
-
 # LIBRARIES
 
 # The kit's Liberty and ours at a corner, the kit's read from the PDK and never from the platform.
 proc brdyn::sta_libraries {corner} {
-    variable sta_corners
-    if {![dict exists $sta_corners $corner]} {
-        fail "unknown corner '$corner' (OpenSTA runs at [join [dict keys $sta_corners] {, }])"
-    }
-    lassign [dict get $sta_corners $corner] project kit
-    set project [path build lib $project]
+    set kit [kit_library $corner]
+    set project [library_file $corner]
     if {![file readable $project]} {
         fail "Liberty $project is missing"
     }
-    set kit [pdk_file "\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/$kit"]
     return [list $kit $project]
 }
 

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $repository tcl ngspice.tcl]
-source [file join $repository tcl liberty.tcl]
-source [file join $repository tcl block_path.tcl]
+foreach part {ngspice char liberty sta block_path} {
+    source [file join $repository tcl $part.tcl]
+}
 
 set routed_netlist [file join $repository build block 6_final.v]
 set routed_spef [file join $repository build block 6_final.spef]
@@ -10,11 +10,6 @@ proc report_case {name} {
     return [brdyn::block_path_reports [brdyn::read_file [case $name]]]
 }
 
-proc libraries {} {
-    global repository
-    return [dict create kit [brdyn::read_file [brdyn::pdk_file $brdyn::block_path_kit_liberty]] \
-        project [brdyn::read_file [file join $repository $brdyn::block_path_project_liberty]]]
-}
 
 # A path as the comparison sees it: ends, delay in ps and the cells of its stages.
 proc path_summary {path} {
@@ -70,12 +65,12 @@ test block-path-report-empty {a report without a path fails} -body {
 } -returnCodes error -result {the path report holds no path}
 
 test block-path-report-missing {a log without the path section fails} -body {
-    brdyn::block_path_section "== pins\npin x a/Y c Y output\n== end\n" paths
-} -returnCodes error -result {OpenSTA printed no section paths}
+    brdyn::block_path_sections "== pins\npin x a/Y c Y output\n== end\n"
+} -returnCodes error -result {OpenSTA printed no report paths}
 
 test block-path-report-unfinished {a log whose path section never ends fails} -body {
-    brdyn::block_path_section "== paths\n[brdyn::read_file [case block_path_report.txt]]" paths
-} -returnCodes error -result {OpenSTA's section paths has no end}
+    brdyn::block_path_sections "== pins\npin x a/Y c Y output\n== paths\n[brdyn::read_file [case block_path_report.txt]]"
+} -returnCodes error -result {OpenSTA printed no report end}
 
 test block-path-report-garbled {a line that cannot be read fails, with its number} -body {
     report_case block_path_garbled.txt
@@ -131,14 +126,14 @@ test block-path-loads {wire and pins give OpenSTA's cap on every net, and the lo
     set path [lindex [report_case block_path_report.txt] 1]
     set nets [brdyn::block_path_pins [brdyn::read_file [case block_path_pins.txt]]]
     set stages [brdyn::block_path_loads [dict get $path stages] $nets \
-        [brdyn::block_path_spef [case block_path_spef.txt]] [libraries]]
+        [brdyn::block_path_spef [case block_path_spef.txt]] [brdyn::block_path_libraries]]
     lmap stage $stages {format %.2f [expr {[dict get $stage load] * 1e3}]}
 } -result {5.64 1.28 4.18 2.38 1.83 4.10 1.26 45.80 3.76 6.01}
 
 test block-path-loads-no-wire {a net whose wire is missing from the loads fails against OpenSTA's cap} -body {
     set path [lindex [report_case block_path_report.txt] 1]
     set nets [brdyn::block_path_pins [brdyn::read_file [case block_path_pins.txt]]]
-    brdyn::block_path_loads [dict get $path stages] $nets {} [libraries]
+    brdyn::block_path_loads [dict get $path stages] $nets {} [brdyn::block_path_libraries]
 } -returnCodes error -result {net b_l[7]: wire 0.0000 pF and pins 0.0075 pF, but OpenSTA's cap is 0.0094 pF}
 
 test block-path-pins-garbled {a pin list line that cannot be read fails} -body {
@@ -149,13 +144,13 @@ test block-path-pins-garbled {a pin list line that cannot be read fails} -body {
 
 test block-path-sides {side inputs are set from the Liberty function so that the path's edge gets through} -body {
     set path [lindex [report_case block_path_report.txt] 1]
-    set libraries [libraries]
+    set libraries [brdyn::block_path_libraries]
     lmap index {0 1 2 6 7} {brdyn::block_path_sides $libraries [lindex [dict get $path stages] $index]}
 } -result {{A 1} {A 1} {B 0} {} {}}
 
 test block-path-sides-swapped {a stage whose edges its function cannot give fails} -body {
     set stage [lindex [dict get [lindex [report_case block_path_report.txt] 1] stages] 6]
-    brdyn::block_path_sides [libraries] [dict replace $stage output_edge ^]
+    brdyn::block_path_sides [brdyn::block_path_libraries] [dict replace $stage output_edge ^]
 } -returnCodes error -result {no side inputs of sg13g2_inv_1 let A through to Y as OpenSTA names its edges}
 
 test block-path-clock-late {a later domino stage whose CLK rises after its data fails} -body {

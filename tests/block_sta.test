@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $repository tcl sta.tcl]
-source [file join $repository tcl block_sta.tcl]
-source [file join $repository tcl block.tcl]
+foreach part {ngspice char liberty sta block_sta block} {
+    source [file join $repository tcl $part.tcl]
+}
 
 set routed_netlist [brdyn::path build block 6_final.v]
 set routed_spef [brdyn::path build block 6_final.spef]
@@ -17,7 +17,7 @@ proc instance_count {netlist cell} {
     return [regexp -all -line "^\\s*$cell \\S+ \\(" [brdyn::read_file $netlist]]
 }
 
-foreach corner [dict keys $brdyn::sta_corners] {
+foreach corner [dict keys [brdyn::corners]] {
     test block-sta-stated-$corner "the routed block meets every check at its stated clock at $corner" -body {
         set folder [brdyn::path build test block_sta_$corner]
         set start [clock milliseconds]
@@ -72,7 +72,7 @@ proc short_phase_sdc {phase corner} {
     return $file
 }
 
-foreach corner [dict keys $brdyn::sta_corners] {
+foreach corner [dict keys [brdyn::corners]] {
     foreach phase {high low} {
         test block-sta-short-$phase-$corner "a $phase phase too short shows on every domino CLK pin of the routed block at $corner" -body {
             set sdc [short_phase_sdc $phase $corner]
@@ -149,7 +149,7 @@ set port_edits {
     {    .B(p_h[0]),} {    .B(planted_in),}
 }
 
-foreach corner [dict keys $brdyn::sta_corners] {
+foreach corner [dict keys [brdyn::corners]] {
     test block-sta-planted-inverter-$corner "one kit inverter between two domino stages of the routed block fails the race at $corner" -body {
         set netlist [planted_netlist inverter $inverter_edits]
         set result [planted_run inverter $corner $netlist [list $block_sdc]]
@@ -367,7 +367,7 @@ test block-sta-no-spef {a run without its SPEF fails} -body {
 test block-sta-corner-unknown {a corner without Liberty fails} -body {
     brdyn::block_sta_run [brdyn::path build test block_sta_nokit] nokit 2.0 $routed_netlist $routed_spef \
         [list $block_sdc]
-} -returnCodes error -result {unknown corner 'nokit' (OpenSTA runs at tt, ss)}
+} -returnCodes error -result {unknown corner 'nokit' (the limits give tt, ss)}
 
 test block-sta-netlist-cut {a routed netlist cut short fails the run} -body {
     set text [brdyn::read_file $routed_netlist]

@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $repository tcl liberty.tcl]
-source [file join $repository tcl sta.tcl]
+foreach part {ngspice char liberty sta} {
+    source [file join $repository tcl $part.tcl]
+}
 
 set cases [file join $repository tests cases]
 set sdc [file join $repository sdc brdyn.sdc]
@@ -163,7 +164,7 @@ proc hold_verdict {args} {
     return [verdict [hold_slack {*}$args]]
 }
 
-foreach corner [dict keys $brdyn::sta_corners] {
+foreach corner [dict keys [brdyn::corners]] {
     test sta-clean-$corner "OpenSTA reads both libraries and brdyn.sdc without a warning in every legal case at $corner" -body {
         set found {}
         dict for {name case} $legal_cases {
