@@ -393,7 +393,9 @@ is left to remove.
 The constraints at a data and CLK slew of 18.6 ps, the first point of each table, with Y loaded by 1 fF,
 from build/char/br_dand2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 2221021. Every
 constraint bench starts from a real previous cycle, an evaluate with the whole pull-down on and a
-precharge of the least low width (Timing model rules, section Constraint benches). A setup is the time by
+precharge of the least low width, and in setup_rising the other input is low through that precharge
+and rises as CLK starts to rise, onto the stack that the evaluate drained (Timing model rules, section
+Constraint benches). A setup is the time by
 which the data edge's 50% point must precede CLK's, and a hold the time by which it must follow. The raw
 hold_falling is given beside the written zero.
 
@@ -407,8 +409,8 @@ hold_falling is given beside the written zero.
      - -25.9 ps
      - -39.4 ps
    * - setup_rising, B
-     - -25.9 ps
-     - -32.7 ps
+     - -19.2 ps
+     - -19.2 ps
    * - hold_falling, A falling after CLK falls
      - 0 (raw -12.5 ps)
      - 0 (raw -23.6 ps)
@@ -429,7 +431,11 @@ hold_falling is given beside the written zero.
      - 222.1 ps
 
 setup_rising is negative because the foot needs part of CLK's edge to turn on, so a data fall may land
-a little after CLK's 50% point. The low phase is more than twice the high phase, because the precharge
+a little after CLK's 50% point. B's is later than A's: with A rising late, N1 and N2 are still drained
+when CLK rises and X shares its charge with them, so B must fall sooner. At a data slew of 2.507 ns and
+a CLK slew of 18.6 ps, B's setup_rising is +56.5 ps at tt and -21.7 ps at ss; before the side input
+took that history the library stated -100.0 ps at ss there, which let Y rise to 0.988 VDD
+(tests/constraints.test, ``side-history-and-ss``). The low phase is more than twice the high phase, because the precharge
 pMOS must also charge N1 and N2 through A and B while they stay high, and the slow output nMOS must pull
 Y under 10% of VDD. At the slowest CLK slew (2.507 ns) the widths are 121.4 and 1,255 ps at tt and 242.7
 and 1,545 ps at ss: with A and B high while CLK is low, the foot alone holds the precharge off the
@@ -828,11 +834,11 @@ cycle, from build/char/br_dor2_f1/CORNER/constraints.log of the CI run of 2026-1
      - tt
      - ss
    * - setup_rising, A falling before CLK rises
+     - -25.9 ps
      - -32.7 ps
-     - -39.4 ps
    * - setup_rising, B
+     - -25.9 ps
      - -32.7 ps
-     - -46.1 ps
    * - hold_falling, A falling after CLK falls
      - 0 (raw -9.8 ps)
      - 0 (raw -24.4 ps)
@@ -851,6 +857,15 @@ cycle, from build/char/br_dor2_f1/CORNER/constraints.log of the CI run of 2026-1
    * - min_pulse_width, CLK low
      - 158.7 ps
      - 238.0 ps
+
+In setup_rising the other input is high at CLK's rise and falls with the pin under test, since OpenSTA
+checks each pin alone and both may fall at their own limits; both branches then discharge X until they
+fall. At a data slew of 2.507 ns and a CLK slew of 18.6 ps the data must therefore fall 95.7 ps before
+CLK's rise at tt and may fall 21.7 ps after it at ss. Before the other input took that history, the
+library stated -139.1 and -256.5 ps there, and at tt Y then rose to 1.000 VDD (tests/constraints.test,
+``side-history-or-tt``). Behind a kit latch that is open while CLK is low, 95.7 ps is a tenth of the low
+phase at the block's stated 500 MHz, so the cell stays usable there; OpenSTA checks the figure on each
+path.
 
 Demo block
 ----------

@@ -375,17 +375,38 @@ a later part stands in signoff/pending under its key.
        against the stated -100.0 ps (the plan review's estimate, finding R16, on the cells before their
        pins were widened).
      - high
-     - open: an input that is high in the evaluate under test is to be low through the precharge and rise
-       as CLK starts to rise, in setup_rising and in the low phase.
-     - open as plan:bench:side_inputs
+     - In setup_rising and in the low phase, an input that is high in the evaluate under test crosses
+       50% with CLK's fall, stays low through the precharge and rises at the fastest slew, its rise
+       ending as CLK starts to rise; the low phase gains a part for each input in whose state another
+       input is high (Timing model rules, section Constraint benches). The side levels come from each
+       cell's function (``side_states`` in tcl/char.tcl). B's setup_rising of br_dand2_f1 moved from
+       -25.9 to -19.2 ps at tt and from -32.7 to -19.2 ps at ss at (0, 0), and from -100.0 to -21.7 ps at
+       ss at (1, 0); A's figures and the low phase did not move (``tclsh brdyn.tcl char`` on the working
+       tree of 2026-12-21 before the commit that closed the issue 'Side inputs at their worst legal
+       history in the benches that keep Y low').
+     - ``side-history-and-ss`` (tests/constraints.test): at ss B (1, 0), at the -100.0 ps stated before,
+       char's bench with A steady high keeps Y at 0.051 VDD and the new bench lets it rise to 0.988
+       VDD; at the new -21.7 ps the new bench keeps it at 0.039 VDD. ``side-stack-drained`` reads N1
+       and N2 below 0.1 V where A starts to rise. ``setup-rising-stated-*`` read every stated
+       setup_rising point's bench in the run's constraints.log. ``side-rise-and`` and ``side-low-part``
+       check the sources. Figures from the same working-tree run.
    * - R17
      - setup_rising holds br_dor2_f1's other input low. With both inputs high at CLK's rise and falling
        together, every one of its 16 setup_rising points let Y rise to 0.15 to 1.00 VDD (the plan review's
        estimate, finding R17, on the cells before their pins were widened).
      - high
-     - open: an input that is low in the evaluate under test is to be high at CLK's rise and fall with the
-       pin under test.
-     - open as plan:bench:side_inputs
+     - In setup_rising, an input that is low in the evaluate under test is high at CLK's rise and falls
+       with the pin under test, at its time and slew. Every setup_rising point of br_dor2_f1 moved later:
+       at (0, 0) from -32.7 to -25.9 ps at tt and from -39.4 and -46.1 ps to -32.7 ps at ss, at (1, 0)
+       from -139.1 to +95.7 ps at tt and from -256.5 to -21.7 ps at ss, at (1, 1) from -600.8 to
+       -386.1 ps at ss (same run as R16). The plan review needed +46.2 ps at tt (1, 0); char's
+       six-step bisection puts the boundary between +56.6 and +95.7 ps, so its bench is the harder one.
+       The low phase gains no part here: each input decides Y with the other low, so nothing rises in
+       the precharge (``bench-low-parts-or``).
+     - ``side-history-or-tt`` (tests/constraints.test): at tt A (1, 0), at the -139.1 ps stated before,
+       char's bench with B falling late keeps Y at 0.095 VDD and the new bench lets it rise to 1.000 VDD;
+       at the new +95.7 ps the new bench keeps it at 0.028 VDD. ``side-fall-or`` checks the sources and
+       ``setup-rising-stated-br_dor2_f1-*`` every stated point.
    * - R18
      - Every signal pin was a Metal1 strip 0.16 um wide, narrower than a Via1 landing (0.21 x 0.29 um),
        so OpenROAD reached each pin only by a via hanging off its edge. In tests/route.test on those LEFs,

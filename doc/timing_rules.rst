@@ -33,18 +33,33 @@ Constraint benches
 ------------------
 
 Every constraint bench loads Y with the grid's smallest load (1 fF), so the figure is the cell's own and
-the load's share stays in the delay arcs, where the STA tool adds it. The data inputs that are not under
-test are held where the pin under test decides Y: high in br_dand2_f1 and low in br_dor2_f1.
+the load's share stays in the delay arcs, where the STA tool adds it.
 
 Every bench starts from a real previous cycle, never from the DC operating point with CLK low (finding
 R13 of the design review). It starts with CLK high and every data input high, where an evaluate with
 the whole pull-down on ends, with X and the stack discharged. CLK then falls for a precharge and rises
 for the evaluate under test. In every bench but the low phase's own, the precharge is the cell's least
-low width: the low-phase figure that the same run found at the bench's CLK slew. Data may not rise
-while CLK is low, so every input stays high through the precharge. An input that is low in the
-evaluate under test falls as late as it can, its fall ending as CLK starts to rise. A precharge
-narrower than the clock ramp is a runt, and CLK starts to rise where its two edges meet. The low phase
-is searched first, then setup_rising, setup_falling and the high phase together, then hold_falling.
+low width: the low-phase figure that the same run found at the bench's CLK slew. A precharge narrower
+than the clock ramp is a runt, and CLK starts to rise where its two edges meet. The low phase is
+searched first, then setup_rising, setup_falling and the high phase together, then hold_falling.
+
+A footed cell's inputs may rise anywhere in the precharge: the foot holds X off the pull-down while CLK
+is low, and br_dbuf_f1 exists to take a kit latch that is transparent while CLK is low. OpenSTA checks
+each pin's constraint alone. So the data inputs other than the pin under test take, in each bench, the
+history that is worst for its verdict. Their levels in the evaluate under test are those in which the
+pin alone decides Y, found from the cell's function: the other input high in br_dand2_f1, low in
+br_dor2_f1. Where a function has more than one such state, the benches whose Y must stay low take one
+part for each state, and the others take the state with the fewest inputs high.
+
+- In a bench whose Y must stay low (setup_rising, and the low phase's parts named low), an input that is
+  high in the evaluate under test crosses 50% with CLK's fall, stays low through the precharge and
+  rises at the fastest slew, its rise ending as CLK starts to rise. The stack under it keeps the
+  charge the previous evaluate drained, and joins X as the precharge ends (finding R16). An input that
+  is low in the evaluate under test is high at CLK's rise and falls with the pin under test, at the same
+  time and slew, so that its branch discharges X for as long as the pin's does (finding R17).
+- In a bench whose Y must rise (setup_falling, hold_falling, the high phase), and in the low phase's
+  parts that load X with the stack, every input stays high through the precharge, and an input that
+  is low in the evaluate under test falls as late as it can, its fall ending as CLK starts to rise.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +68,8 @@ is searched first, then setup_rising, setup_falling and the high phase together,
      - bench, after the previous cycle
      - the cell passes when
    * - setup_rising
-     - the pin high through the precharge, then it falls and CLK rises
+     - the pin high through the precharge, then it falls and CLK rises; the other inputs as above, for
+       a Y that must stay low
      - Y stays at or under 10% of VDD from CLK's rise until 1 ns after the later edge
    * - setup_falling
      - the pin low at CLK's rise, then it rises and CLK falls
@@ -68,13 +84,19 @@ is searched first, then setup_rising, setup_falling and the high phase together,
    * - min_pulse_width, low
      - CLK low for the width, as one part for each data input and each of five shares of the low
        phase (0, 1/4, 1/2, 3/4, 1): that input falls with its fall ending at that share of the way from
-       CLK's fall to the start of its rise, the other inputs as in the setup benches
+       CLK's fall to the start of its rise, the other inputs high through the precharge or falling at
+       its end, so that the stack loads X. Then one part named low for each data input in whose state
+       another input is high: that input crosses 50% with CLK's fall and stays low, and the others move
+       as in setup_rising, so the high ones rise late onto the drained stack
      - in every part, Y stays at or under 10% of VDD from CLK's rise until 1 ns later. Where every input
        falls at the end, X also passes 90% of VDD between CLK's fall and the start of the inputs' fall,
        while the whole pull-down is still on
 
 Where an input falls in the precharge moves Y's level at the next rise, and a fall some way into the
 phase can leave Y higher than one at its end, so the low phase is judged at five places of the fall.
+A low part is added only where another input rises in the precharge. In br_dor2_f1 and br_dbuf_f1
+nothing rises there, and the share parts already hold every input high for longer, so a low part
+would only repeat the share at 0 with less load on X.
 The bound on X is the plan's own wording of the low phase. With the inputs high while CLK is low, the
 foot is the only device that holds the precharge off the pull-down, so at a slow CLK slew the phase must
 last until CLK is well below the foot's threshold. Without the bound, a least low width at the slowest

@@ -1,13 +1,14 @@
 namespace eval brdyn {
     # CELLS
-    # kind static: one input, inverting. kind footed: a clocked domino gate whose data arcs are taken
-    # with the other data inputs at their side level. evaluate lists the inputs held high for the clock
-    # arcs and the high phase, the slowest state that discharges X.
+    # kind static: one input, inverting. kind footed: a clocked domino gate whose data arcs and
+    # constraint benches take the other data inputs at the levels where the pin alone decides Y, found
+    # from the function (side_states). evaluate lists the inputs held high for the clock arcs and the
+    # high phase, the slowest state that discharges X.
     variable char_cells {
         br_hsinv_1  {kind static function "!A" inputs {A} output Y}
-        br_dbuf_f1  {kind footed function "CLK&A" clock CLK data {A} side 1 evaluate {A} output Y}
-        br_dand2_f1 {kind footed function "CLK&A&B" clock CLK data {A B} side 1 evaluate {A B} output Y}
-        br_dor2_f1  {kind footed function "CLK&(A|B)" clock CLK data {A B} side 0 evaluate {A} output Y}
+        br_dbuf_f1  {kind footed function "CLK&A" clock CLK data {A} evaluate {A} output Y}
+        br_dand2_f1 {kind footed function "CLK&A&B" clock CLK data {A B} evaluate {A B} output Y}
+        br_dor2_f1  {kind footed function "CLK&(A|B)" clock CLK data {A B} evaluate {A} output Y}
     }
 
     # GRID
@@ -102,6 +103,56 @@ proc brdyn::char_cell {cell} {
     return [dict get $char_cells $cell]
 }
 
+# FUNCTION
+
+# The value, 0 or 1, of a Liberty function (names, !, &, |, parentheses) with each name at its level in
+# levels.
+proc brdyn::function_value {function levels} {
+    set text ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\s+|.} $function] {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {![dict exists $levels $token]} {
+                fail "function '$function' names $token, which has no level"
+            }
+            append text [expr {[dict get $levels $token] ? 1 : 0}]
+        } elseif {$token in {& | ! ( )} || [string is space $token]} {
+            append text [string map {& && | ||} $token]
+        } else {
+            fail "function '$function' holds '$token', which char does not read"
+        }
+    }
+    if {[catch {expr $text} value]} {
+        fail "function '$function' does not parse"
+    }
+    return [expr {$value ? 1 : 0}]
+}
+
+# Every state of the other data inputs in which pin alone decides Y while CLK is high, as dicts other ->
+# 0 or 1, the states with the fewest inputs high first. A pin that decides Y in no state is an error.
+proc brdyn::side_states {info pin} {
+    set others [lsearch -all -inline -exact -not [dict get $info data] $pin]
+    set states {}
+    for {set code 0} {$code < (1 << [llength $others])} {incr code} {
+        set levels [dict create [dict get $info clock] 1]
+        set index 0
+        foreach other $others {
+            dict set levels $other [expr {($code >> $index) & 1}]
+            incr index
+        }
+        set function [dict get $info function]
+        if {[function_value $function [dict merge $levels [list $pin 1]]]
+                && ![function_value $function [dict merge $levels [list $pin 0]]]} {
+            set state [dict remove $levels [dict get $info clock]]
+            lappend states [list [tcl::mathop::+ 0 {*}[dict values $state]] $state]
+        }
+    }
+    if {[llength $states] == 0} {
+        fail "$pin decides Y of '[dict get $info function]' in no state of the other inputs"
+    }
+    return [lmap entry [lsort -integer -index 0 $states] {lindex $entry 1}]
+}
+
+# KIT GRID
 # KIT GRID
 
 proc brdyn::kit_library {corner} {
@@ -281,7 +332,8 @@ proc brdyn::clock_point {info vdd name slew load settle} {
 }
 
 # A data arc of a footed cell: CLK is already high, the pin rises with the other inputs at their side
-# level, CLK falls once Y has risen, and the pin falls again once precharge is over.
+# level (the first of side_states), CLK falls once Y has risen, and the pin falls again once precharge
+# is over.
 proc brdyn::data_point {info vdd pin name slew load settle} {
     variable data_clock_slew
     set clock [dict get $info clock]
@@ -295,8 +347,8 @@ proc brdyn::data_point {info vdd pin name slew load settle} {
     set t2 [expr {$clock_fall + [window $clock_ramp $load [dict get $settle fall] $cmax]}]
     set stop [expr {$t2 + $ramp + 100e-12}]
     set sources [dict create $clock [pulse 0 $vdd $clock_rise $clock_ramp $clock_fall $clock_ramp]]
-    foreach other [dict get $info data] {
-        dict set sources $other [steady [expr {[dict get $info side] ? $vdd : 0}]]
+    dict for {other level} [lindex [side_states $info $pin] 0] {
+        dict set sources $other [steady [expr {$level ? $vdd : 0}]]
     }
     dict set sources $pin [pulse 0 $vdd $t1 $ramp $t2 $ramp]
     set node [string tolower $pin]

@@ -132,12 +132,22 @@ proc brdyn::one_edge {from to middle ramp} {
 # alterparam values last between points.
 #
 # Every bench starts from a real previous cycle: CLK high with every data input high, where an evaluate
-# with the whole pull-down on ends, then a precharge, then the evaluate under test from CLK's rise at
-# rise. The precharge is the cell's least low width (the stated low phase at the bench's CLK slew) in
-# every bench but the low phase's own, where it is the width under test. Data may not rise while CLK
-# is low, so every input stays high through the precharge, and one that is low in the evaluate under
-# test falls as late as it can, its fall ending as CLK starts to rise. Y is judged from CLK's rise;
-# before it, Y still falls from the previous cycle, the same in every bench of a search.
+# with the whole pull-down on ends with X and the stack discharged, then a precharge, then the evaluate
+# under test from CLK's rise at rise. The precharge is the cell's least low width (the stated low phase
+# at the bench's CLK slew) in every bench but the low phase's own, where it is the width under test.
+# Y is judged from CLK's rise; before it, Y still falls from the previous cycle, the same in every bench
+# of a search.
+#
+# A footed cell's data inputs may rise anywhere in the precharge, and OpenSTA checks each pin's
+# constraint alone, so the inputs other than the pin under test take the history that is worst for the
+# bench's verdict. In the benches whose Y must stay low (setup_rising, and the low phase's parts named
+# low) an input that is high in the evaluate under test falls with CLK's fall, so that the stack under
+# it stays drained, and rises at the fastest slew, its rise ending as CLK starts to rise: the drained
+# stack joins X as the precharge ends (finding R16). An input that is low in it is high at CLK's rise
+# and falls with the pin under test, at its time and slew, so that its branch discharges X as long as
+# the pin's does (finding R17). In the benches whose Y must rise, and in the low phase's parts that
+# load X with the stack, every input stays high through the precharge and one that is low in the
+# evaluate under test falls as late as it can, its fall ending as CLK starts to rise.
 
 proc brdyn::verdict_of {measure bound vdd pct} {
     return [list $measure $bound [level $vdd $pct]]
@@ -149,10 +159,15 @@ proc brdyn::clock_train {vdd rise clock_ramp precharge {after {}}} {
     return [edge_train $vdd 0 $crossings [lrepeat [llength $crossings] $clock_ramp]]
 }
 
-# The crossing of an input's fall that ends as CLK starts to rise at rise. A precharge narrower than
+# The crossing of an input's edge that ends as CLK starts to rise at rise. A precharge narrower than
 # the clock ramp is a runt, which starts to rise where its edges meet.
-proc brdyn::late_fall {rise clock_ramp precharge ramp} {
+proc brdyn::late_edge {rise clock_ramp precharge ramp} {
     return [expr {$rise - min($clock_ramp, $precharge) / 2.0 - $ramp / 2.0}]
+}
+
+# The ramp of the fastest constraint slew, at which the side inputs move.
+proc brdyn::fast_ramp {info} {
+    return [ramp [lindex [dict get $info constraint_slews] 0]]
 }
 
 # The earliest time that puts every edge of a bench after bench_start: leads lists how long before rise
@@ -162,39 +177,71 @@ proc brdyn::first_rise {leads} {
     return [expr {$bench_start + [tcl::mathfunc::max {*}$leads]}]
 }
 
-# The data inputs other than pin at their side level in the evaluate under test. An input whose side
-# level is low falls late, with ramp.
+# The data inputs other than pin in a bench whose Y must rise, at their level in the first state of
+# side_states: high throughout, or falling late with ramp.
 proc brdyn::side_sources {info vdd pin rise clock_ramp precharge ramp} {
     set sources [dict create]
-    foreach other [dict get $info data] {
-        if {$other eq $pin} {
-            continue
-        }
-        if {[dict get $info side]} {
+    dict for {other level} [lindex [side_states $info $pin] 0] {
+        if {$level} {
             dict set sources $other [steady $vdd]
         } else {
-            dict set sources $other [one_edge $vdd 0 [late_fall $rise $clock_ramp $precharge $ramp] $ramp]
+            dict set sources $other [one_edge $vdd 0 [late_edge $rise $clock_ramp $precharge $ramp] $ramp]
         }
     }
     return $sources
 }
 
-# A data fall before CLK rises (setup_rising): the pin is high with the side inputs through the previous
-# cycle, falls value before CLK's rise, and Y must stay under glitch_pct from CLK's rise to the end of
-# the watch window.
+# The data inputs of state (other -> level) in a bench whose Y must stay low. An input that is high in
+# the evaluate under test crosses 50% with CLK's fall at rise - precharge, at the fastest slew, and rises
+# at that slew to end as CLK starts to rise at rise; an input that is low in it falls with the pin, its
+# crossing at fall with ramp.
+proc brdyn::low_side_sources {info vdd state rise clock_ramp precharge fall ramp} {
+    set fast [fast_ramp $info]
+    set sources [dict create]
+    dict for {other level} $state {
+        if {$level} {
+            dict set sources $other [edge_train $vdd 0 [list [expr {$rise - $precharge}] \
+                [late_edge $rise $clock_ramp $precharge $fast]] [list $fast $fast]]
+        } else {
+            dict set sources $other [one_edge $vdd 0 $fall $ramp]
+        }
+    }
+    return $sources
+}
+
+# Points of a bench, one for each state of side_states, or the one point itself when the pin decides
+# Y in one state only. Each point is a dict of sources, measures and verdict; the bench gets rise and
+# stop.
+proc brdyn::state_bench {points rise stop} {
+    if {[llength $points] == 1} {
+        return [dict merge [lindex $points 0] [dict create rise $rise stop $stop]]
+    }
+    set index 0
+    return [dict create rise $rise stop $stop parts [lmap point $points {
+        dict merge $point [dict create label s[incr index]]
+    }]]
+}
+
+# A data fall before CLK rises (setup_rising): the pin is high through the previous cycle, falls value
+# before CLK's rise, and Y must stay under glitch_pct from CLK's rise to the end of the watch window.
+# The other inputs move as low_side_sources says, one part for each state in which the pin decides Y.
 proc brdyn::bench_setup_rising {info vdd pin value data_ramp clock_ramp latest precharge} {
     variable watch_window
     variable glitch_pct
-    set rise [first_rise [list [expr {$precharge + $clock_ramp / 2.0}] [expr {$latest + $data_ramp / 2.0}] \
-        [expr {$clock_ramp / 2.0 + $data_ramp}]]]
+    set fast [fast_ramp $info]
+    set rise [first_rise [list [expr {$precharge + max($clock_ramp, $fast) / 2.0}] \
+        [expr {$latest + $data_ramp / 2.0}] [expr {$clock_ramp / 2.0 + $data_ramp}]]]
     set fall [expr {$rise - $value}]
     set stop [expr {max($rise + $clock_ramp / 2.0, $fall + $data_ramp / 2.0) + $watch_window}]
-    set sources [side_sources $info $vdd $pin $rise $clock_ramp $precharge $data_ramp]
-    dict set sources [dict get $info clock] [clock_train $vdd $rise $clock_ramp $precharge]
-    dict set sources $pin [one_edge $vdd 0 $fall $data_ramp]
-    return [dict create sources $sources rise $rise stop $stop \
-        measures [list [format "meas tran peak max v(y) from=%.6g to=%.6g" $rise $stop] [end_measure y_end $stop]] \
-        verdict [list [verdict_of peak below $vdd $glitch_pct]]]
+    set clock [clock_train $vdd $rise $clock_ramp $precharge]
+    set measures [list [format "meas tran peak max v(y) from=%.6g to=%.6g" $rise $stop] [end_measure y_end $stop]]
+    set points [lmap state [side_states $info $pin] {
+        set sources [low_side_sources $info $vdd $state $rise $clock_ramp $precharge $fall $data_ramp]
+        dict set sources [dict get $info clock] $clock
+        dict set sources $pin [one_edge $vdd 0 $fall $data_ramp]
+        dict create sources $sources measures $measures verdict [list [verdict_of peak below $vdd $glitch_pct]]
+    }]
+    return [state_bench $points $rise $stop]
 }
 
 # A data rise before CLK falls (setup_falling): the pin falls late in the previous cycle, rises value
@@ -208,7 +255,7 @@ proc brdyn::bench_setup_falling {info vdd pin value data_ramp clock_ramp latest 
     set stop [expr {$clock_fall + $clock_ramp / 2.0}]
     set sources [side_sources $info $vdd $pin $rise $clock_ramp $precharge $data_ramp]
     dict set sources [dict get $info clock] [clock_train $vdd $rise $clock_ramp $precharge [list $clock_fall]]
-    set crossings [list [late_fall $rise $clock_ramp $precharge $data_ramp] $data_rise]
+    set crossings [list [late_edge $rise $clock_ramp $precharge $data_ramp] $data_rise]
     if {$hold ne ""} {
         lappend crossings [expr {$clock_fall + $hold}]
     }
@@ -236,7 +283,7 @@ proc brdyn::bench_width_high {info vdd value clock_ramp precharge} {
         if {$pin in [dict get $info evaluate]} {
             dict set sources $pin [steady $vdd]
         } else {
-            dict set sources $pin [one_edge $vdd 0 [late_fall $rise $clock_ramp $precharge $fast] $fast]
+            dict set sources $pin [one_edge $vdd 0 [late_edge $rise $clock_ramp $precharge $fast] $fast]
         }
     }
     dict set sources [dict get $info clock] [clock_train $vdd $rise $clock_ramp $precharge [list $fall]]
@@ -248,20 +295,26 @@ proc brdyn::bench_width_high {info vdd value clock_ramp precharge} {
 # CLK low for value after an evaluate with every data input high, as one part for each data input and
 # each of low_fall_shares: that input falls with its fall ending at that share of the way from CLK's
 # fall to its rise, the other inputs at their side level in the evaluate that follows, high or falling
-# late. Y must be under glitch_pct from CLK's rise on in every part. Where every input falls late, X
-# must also recharge past full_pct while CLK is low and the whole pull-down is still on, from CLK's
-# fall to the start of the late falls.
+# late, so that the stack loads X. Y must be under glitch_pct from CLK's rise on in every part. Where
+# every input falls late, X must also recharge past full_pct while CLK is low and the whole pull-down
+# is still on, from CLK's fall to the start of the late falls.
+#
+# Then one part for each data input and each state in which it decides Y with another input high,
+# labelled low: the input crosses 50% with CLK's fall and stays low, and the others move as
+# low_side_sources says, so an input that is high in the evaluate rises late onto the stack that the
+# previous evaluate drained. A state with every other input low gets no such part: nothing then rises
+# in the precharge, and the share parts already hold those inputs high for longer.
 proc brdyn::bench_width_low {info vdd value clock_ramp latest} {
     variable watch_window
     variable glitch_pct
     variable full_pct
     variable dynamic_node
     variable low_fall_shares
-    set fast [ramp [lindex [dict get $info constraint_slews] 0]]
+    set fast [fast_ramp $info]
     set rise [first_rise [list [expr {$latest + $clock_ramp / 2.0}] [expr {$latest + $fast}]]]
     set stop [expr {$rise + $clock_ramp / 2.0 + $watch_window}]
     set fall [expr {$rise - $value}]
-    set late [late_fall $rise $clock_ramp $value $fast]
+    set late [late_edge $rise $clock_ramp $value $fast]
     set clock [clock_train $vdd $rise $clock_ramp $value]
     set glitch [format "meas tran peak max v(y) from=%.6g to=%.6g" $rise $stop]
 
@@ -284,6 +337,20 @@ proc brdyn::bench_width_low {info vdd value clock_ramp latest} {
             }
             lappend parts [dict create label $pin[lsearch $low_fall_shares $share] sources $sources \
                 measures $measures verdict $verdict]
+        }
+    }
+    foreach pin [dict get $info data] {
+        set states [lmap state [side_states $info $pin] {
+            expr {1 in [dict values $state] ? $state : [continue]}
+        }]
+        set index 0
+        foreach state $states {
+            set sources [low_side_sources $info $vdd $state $rise $clock_ramp $value $fall $fast]
+            dict set sources $pin [one_edge $vdd 0 $fall $fast]
+            dict set sources [dict get $info clock] $clock
+            lappend parts [dict create label ${pin}low[expr {[llength $states] > 1 ? [incr index] : ""}] \
+                sources $sources measures [list $glitch [end_measure y_end $stop]] \
+                verdict [list [verdict_of peak below $vdd $glitch_pct]]]
         }
     }
     return [dict create parts $parts rise $rise stop $stop]

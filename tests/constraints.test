@@ -82,13 +82,58 @@ test train-ramps {a train with fewer ramps than crossings is refused} -body {
 } -returnCodes error -match glob -result {an edge train takes one to three crossings*}
 
 # A whole precharge starts to rise at rise less half the clock ramp; a runt where its edges meet.
-test late-fall-whole {an input's fall ends as a whole precharge starts to rise} -body {
-    format %.4g [expr {[brdyn::late_fall 1e-9 40e-12 200e-12 30e-12] * 1e12}]
+test late-edge-whole {an input's edge ends as a whole precharge starts to rise} -body {
+    format %.4g [expr {[brdyn::late_edge 1e-9 40e-12 200e-12 30e-12] * 1e12}]
 } -result 965
 
-test late-fall-runt {an input's fall ends at the bottom of a runt precharge} -body {
-    format %.4g [expr {[brdyn::late_fall 5e-9 4e-9 1e-9 30e-12] * 1e12}]
+test late-edge-runt {an input's edge ends at the bottom of a runt precharge} -body {
+    format %.4g [expr {[brdyn::late_edge 5e-9 4e-9 1e-9 30e-12] * 1e12}]
 } -result 4485
+
+# FUNCTION
+# The side inputs come from the cell's function: the states of the other inputs in which the pin alone
+# decides Y with CLK high, fewest inputs high first.
+
+proc states {function data pin} {
+    brdyn::side_states [dict create function $function clock CLK data $data] $pin
+}
+
+test states-and {in an AND the other input is high} -body {
+    list [states CLK&A&B {A B} A] [states CLK&A&B {A B} B]
+} -result {{{B 1}} {{A 1}}}
+
+test states-or {in an OR the other input is low} -body {
+    states CLK&(A|B) {A B} B
+} -result {{A 0}}
+
+test states-buffer {a one-input cell has one empty state} -body {
+    states CLK&A {A} A
+} -result {{}}
+
+# Three states let A decide A&B|C&D: B high, and C and D not both high.
+test states-ao22 {every state in which the pin decides Y is given, fewest inputs high first} -body {
+    states {CLK&(A&B | C&D)} {A B C D} A
+} -result {{B 1 C 0 D 0} {B 1 C 1 D 0} {B 1 C 0 D 1}}
+
+test states-never {a pin that decides Y in no state is refused} -body {
+    states CLK&A {A B} B
+} -returnCodes error -result {B decides Y of 'CLK&A' in no state of the other inputs}
+
+test function-unknown-name {a name with no level is refused} -body {
+    states CLK&A&C {A B} A
+} -returnCodes error -result {function 'CLK&A&C' names C, which has no level}
+
+test function-garbled {an operator char does not read is refused} -body {
+    brdyn::function_value CLK&A^B {CLK 1 A 1 B 0}
+} -returnCodes error -result {function 'CLK&A^B' holds '^', which char does not read}
+
+test function-unbalanced {a function that does not parse is refused} -body {
+    brdyn::function_value {CLK&(A|B} {CLK 1 A 1 B 0}
+} -returnCodes error -result {function 'CLK&(A|B' does not parse}
+
+test function-values {the function is read with & before |, and ! on a name} -body {
+    lmap levels {{A 1 B 0 C 1} {A 0 B 0 C 1} {A 0 B 1 C 0}} {brdyn::function_value {A&!B | C&A} $levels}
+} -result {1 0 0}
 
 # BRACKETS
 
@@ -455,7 +500,15 @@ test bench-low-parts {the low phase's bench needs no least low width and holds a
     lmap part [dict get $bench parts] {
         list [dict get $part name] [lmap verdict [dict get $part verdict] {lindex $verdict 0}]
     }
-} -result {{p#A0 peak} {p#A1 peak} {p#A2 peak} {p#A3 peak} {p#A4 {peak x_top}} {p#B0 peak} {p#B1 peak} {p#B2 peak} {p#B3 peak} {p#B4 {peak x_top}}}
+} -result {{p#A0 peak} {p#A1 peak} {p#A2 peak} {p#A3 peak} {p#A4 {peak x_top}} {p#B0 peak} {p#B1 peak} {p#B2 peak} {p#B3 peak} {p#B4 {peak x_top}} {p#Alow peak} {p#Blow peak}}
+
+# In an OR each input decides Y with the other low, so nothing rises in the precharge and no low part
+# is added.
+test bench-low-parts-or {the low phase of br_dor2_f1 holds the share parts only} -body {
+    set info [brdyn::constraint_info [brdyn::char_cell br_dor2_f1] [brdyn::char_grid tt]]
+    set bench [brdyn::constraint_bench $info 1.2 [brdyn::constraint_search $info width_low CLK 0 0] 200e-12 p]
+    lmap part [dict get $bench parts] {dict get $part label}
+} -result {A0 A1 A2 A3 A4 B0 B1 B2 B3 B4}
 
 # A precharge of 200 ps at the fastest slew, a 31 ps ramp: CLK's fall crosses 50% 200 ps before its
 # rise, which starts 15.5 ps before that, so A's fall ends 0, 46.1, 92.2, 138.4 and 184.5 ps after CLK's
@@ -487,9 +540,184 @@ test bench-previous-cycle {a setup_falling bench starts from an evaluate with th
     list $starts [format %.4g [expr {($rise - [dict get $clock t1] - [dict get $clock r1] / 2.0) * 1e12}]] $ends
 } -result {{1.2 1.2 0 1.2 0} 200 {0 0}}
 
+# SIDE INPUTS
+# In a bench whose Y must stay low, an input that is high in the evaluate under test crosses 50% with
+# CLK's fall and rises to end as CLK starts to rise; one that is low in it falls with the pin under test.
+# A precharge of 200 ps at the fastest slews, 31 ps ramps.
+
+# The 50% crossing of edge n of a source whose edges are whole, in s.
+proc crossing {source n} {
+    expr {[dict get $source t$n] + [dict get $source r$n] / 2.0}
+}
+
+test side-rise-and {in br_dand2_f1's setup_rising of B, A is low through the precharge and rises as CLK starts to rise} -body {
+    set info [brdyn::with_precharge $dand2 {200e-12 1.5e-9}]
+    set bench [brdyn::constraint_bench $info 1.2 [brdyn::constraint_search $info setup_rising B 0 0] 20e-12 p]
+    set rise [dict get $bench rise]
+    set a [dict get $bench sources A]
+    set clock [dict get $bench sources CLK]
+    list [dict get $a v0] [dict get $a v1] [dict get $a v2] \
+        [format %.1f [expr {($rise - [crossing $a 1]) * 1e12}]] \
+        [format %.1f [expr {([dict get $clock t2] - [dict get $a t2] - [dict get $a r2]) * 1e12}]] \
+        [format %.1f [expr {($rise - [crossing [dict get $bench sources B] 1]) * 1e12}]]
+} -result {1.2 0 1.2 200.0 0.0 20.0}
+
+test side-fall-or {in br_dor2_f1's setup_rising of A, B falls with A at A's time and slew} -body {
+    set info [brdyn::with_precharge [brdyn::constraint_info [brdyn::char_cell br_dor2_f1] [brdyn::char_grid tt]] \
+        {200e-12 1.5e-9}]
+    set bench [brdyn::constraint_bench $info 1.2 [brdyn::constraint_search $info setup_rising A 1 0] -50e-12 p]
+    set a [dict get $bench sources A]
+    set b [dict get $bench sources B]
+    list [expr {[dict get $a t1] == [dict get $b t1] && [dict get $a r1] == [dict get $b r1]}] \
+        [format %.1f [expr {([crossing $b 1] - [dict get $bench rise]) * 1e12}]] [dict get $b v1]
+} -result {1 50.0 0}
+
+test side-low-part {in the low phase's part Alow, A crosses 50% with CLK's fall and B rises as CLK starts to rise} -body {
+    set bench [brdyn::constraint_bench $dand2 1.2 [brdyn::constraint_search $dand2 width_low CLK 0 0] 200e-12 p]
+    set part [lindex [dict get $bench parts] end-1]
+    set clock [dict get $part sources CLK]
+    set a [dict get $part sources A]
+    set b [dict get $part sources B]
+    list [dict get $part label] [expr {[crossing $a 1] == [crossing $clock 1]}] [dict get $a v2] \
+        [expr {[crossing $b 1] == [crossing $clock 1]}] \
+        [format %.1f [expr {([dict get $clock t2] - [dict get $b t2] - [dict get $b r2]) * 1e12}]] [dict get $b v2]
+} -result {Alow 1 0 1 0.0 1.2}
+
+# A second simulation at two points of findings R16 and R17: char's bench with the side inputs as they
+# were before, steady high in br_dand2_f1 and falling late in br_dor2_f1, and with the side inputs of the
+# bench now. At the figure the Liberty stated before (tests/cases/setup_rising_before.txt) the old history
+# passes and the new one fails; at the figure of the built Liberty the new one passes. The bench of
+# br_dand2_f1 also reads n1 and n2, under A, where A starts to rise.
+proc side_history {cell corner pin i j} {
+    global cases repository side_found
+    if {[info exists side_found($cell/$corner/$pin/$i/$j)]} {
+        return $side_found($cell/$corner/$pin/$i/$j)
+    }
+    set before {}
+    foreach line [split [string trim [brdyn::read_file [file join $cases setup_rising_before.txt]]] \n] {
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 7 || ![brdyn::is_number [lindex $line 5]] || ![brdyn::is_number [lindex $line 6]]} {
+            error "unreadable line in setup_rising_before.txt: $line"
+        }
+        if {[lrange $line 0 4] eq [list $cell $corner $pin $i $j]} {
+            set before [lrange $line 5 6]
+        }
+    }
+    if {$before eq ""} {
+        error "setup_rising_before.txt has no $cell $corner $pin ($i, $j)"
+    }
+    lassign $before old old_precharge
+    set vdd [dict get [brdyn::corner $corner] vdd]
+    set info [brdyn::constraint_info [brdyn::char_cell $cell] [brdyn::char_grid $corner]]
+    set text [brdyn::read_file [built_liberty $corner]]
+    set new [lindex [brdyn::table_rows setup_rising [brdyn::liberty_constraint $text $cell $info setup_rising $pin]] $i $j]
+    set search [brdyn::constraint_search $info setup_rising $pin $i $j]
+
+    # the old bench with the least low width stated before, the new one with the built Liberty's
+    set benches {}
+    foreach {history value widths} [list old $old [lreplace [brdyn::liberty_precharge $text $cell $info] $j $j \
+            [expr {$old_precharge * 1e-9}]] new $old [brdyn::liberty_precharge $text $cell $info] \
+            stated $new [brdyn::liberty_precharge $text $cell $info]] {
+        set bench [brdyn::constraint_bench [brdyn::with_precharge $info $widths] $vdd $search [expr {$value * 1e-9}] $history]
+        if {$history eq "old"} {
+            set clock_ramp [dict get $search clock_ramp]
+            dict set bench sources [dict merge [dict get $bench sources] [brdyn::side_sources $info $vdd $pin \
+                [dict get $bench rise] $clock_ramp [lindex $widths $j] [dict get $search data_ramp]]]
+        } elseif {$cell eq "br_dand2_f1"} {
+            set a [dict get $bench sources A]
+            foreach node {n1 n2} {
+                dict lappend bench measures [format "meas tran $node find v(xdut.$node) at=%.6g" [dict get $a t2]]
+            }
+        }
+        lappend benches $bench
+    }
+    set folder [file join $repository build test side_history_${cell}_$corner]
+    brdyn::fresh_folder build test side_history_${cell}_$corner
+    brdyn::spice_folder $folder $corner
+    set blocks [brdyn::run_benches $folder side $cell $info [brdyn::path build extracted $cell.spice] $vdd $benches]
+    set found [dict create old $old new $new]
+    foreach bench $benches {
+        set name [dict get $bench name]
+        dict set found $name [list [brdyn::bench_passed $bench $blocks side] \
+            [format %.3f [expr {[brdyn::figure $blocks $name peak side] / $vdd}]]]
+        if {$cell eq "br_dand2_f1" && $name ne "old"} {
+            foreach node {n1 n2} {
+                dict set found $name:$node [brdyn::figure $blocks $name $node side]
+            }
+        }
+    }
+    puts "side-history $cell $corner $pin ($i, $j): old figure $old ns, new [format %.4f $new] ns, peak/VDD\
+        old history [lindex [dict get $found old] 1], new [lindex [dict get $found new] 1],\
+        new at its figure [lindex [dict get $found stated] 1]"
+    set side_found($cell/$corner/$pin/$i/$j) $found
+    return $found
+}
+
+test side-history-and-ss {br_dand2_f1 ss B (1, 0): the old side history passes at the old figure, the new fails there and passes at the new figure} -body {
+    set found [side_history br_dand2_f1 ss B 1 0]
+    list [lindex [dict get $found old] 0] [lindex [dict get $found new] 0] [lindex [dict get $found stated] 0]
+} -result {1 0 1}
+
+test side-history-or-tt {br_dor2_f1 tt A (1, 0): the old side history passes at the old figure, the new fails there and passes at the new figure} -body {
+    set found [side_history br_dor2_f1 tt A 1 0]
+    list [lindex [dict get $found old] 0] [lindex [dict get $found new] 0] [lindex [dict get $found stated] 0]
+} -result {1 0 1}
+
+test side-stack-drained {in br_dand2_f1's setup_rising of B at ss, A rises onto n1 and n2 below 0.1 V} -body {
+    set found [side_history br_dand2_f1 ss B 1 0]
+    lmap node {n1 n2} {
+        set level [dict get $found stated:$node]
+        expr {$level < 0.1 ? "$node below" : [format "%s at %.3f V" $node $level]}
+    }
+} -result {{n1 below} {n2 below}}
+
+# Every setup_rising point of br_dand2_f1 and br_dor2_f1 that char stated was simulated in its search with
+# the side inputs as above, and kept Y at or under 10% of VDD: the bench line at the stated value in the
+# run's constraints.log passed with its peak under the limit.
+proc stated_points {cell corner} {
+    set vdd [dict get [brdyn::corner $corner] vdd]
+    set log [char_log $corner $cell]
+    set lines [split [brdyn::read_file $log] \n]
+    set bad {}
+    set count 0
+    dict for {pin rows} [dict get [brdyn::constraint_log $log] setup_rising] {
+        dict for {i columns} $rows {
+            dict for {j figures} $columns {
+                set stated [lindex $figures 0]
+                set found 0
+                foreach line $lines {
+                    if {[regexp "^setup_rising:$pin/$i/$j\\S*\\s+(\\S+)\\s+peak (\\S+)\\s.*\\s(pass|fail)$" $line -> value peak verdict]
+                            && abs($value - $stated) <= 1e-6 * max(1e-3, abs($stated))} {
+                        set found 1
+                        if {$verdict ne "pass" || $peak > 0.1 * $vdd} {
+                            lappend bad "$pin ($i, $j) peak $peak V $verdict"
+                        }
+                    }
+                }
+                if {!$found} {
+                    lappend bad "$pin ($i, $j): no bench at $stated ns"
+                }
+                incr count
+            }
+        }
+    }
+    return [list $count $bad]
+}
+
+foreach cell {br_dand2_f1 br_dor2_f1} {
+    foreach corner {tt ss} {
+        test setup-rising-stated-$cell-$corner "every setup_rising point of $cell at $corner keeps Y low at its stated value" -body {
+            stated_points $cell $corner
+        } -result {8 {}}
+    }
+}
+
 test width-low-window {a low phase too short for X's window before the late falls gives it 1 ps} -body {
     set bench [brdyn::bench_width_low $dand2 1.2 0 23.25e-12 1e-9]
-    lassign [regexp -inline {from=(\S+) to=(\S+)} [lindex [dict get [lindex [dict get $bench parts] end] measures] end]] -> from to
+    set part [lsearch -inline -index 0 [lmap part [dict get $bench parts] {list [dict get $part label] $part}] B4]
+    lassign [regexp -inline {from=(\S+) to=(\S+)} [lindex [dict get [lindex $part 1] measures] end]] -> from to
     format %.4g [expr {($to - $from) * 1e12}]
 } -result 1
 

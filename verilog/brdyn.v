@@ -16,7 +16,7 @@ module br_hsinv_1 (A, Y);
 endmodule
 `endcelldefine
 
-// Footed domino buffer whose input may only rise while CLK is high.
+// Footed domino buffer. Its input may rise in either phase of CLK and may fall only while CLK is low.
 `timescale 1ns/1ps
 `celldefine
 module br_dbuf_f1 (A, CLK, Y);
@@ -48,7 +48,7 @@ module br_dbuf_f1 (A, CLK, Y);
 endmodule
 `endcelldefine
 
-// Footed domino AND2 whose inputs may only rise while CLK is high.
+// Footed domino AND2. Its inputs may rise in either phase of CLK and may fall only while CLK is low.
 `timescale 1ns/1ps
 `celldefine
 module br_dand2_f1 (A, B, CLK, Y);
@@ -87,7 +87,7 @@ module br_dand2_f1 (A, B, CLK, Y);
 endmodule
 `endcelldefine
 
-// Footed domino OR2 whose inputs may only rise while CLK is high.
+// Footed domino OR2. Its inputs may rise in either phase of CLK and may fall only while CLK is low.
 `timescale 1ns/1ps
 `celldefine
 module br_dor2_f1 (A, B, CLK, Y);

@@ -1,4 +1,4 @@
-// Footed domino buffer whose input may only rise while CLK is high.
+// Footed domino buffer. Its input may rise in either phase of CLK and may fall only while CLK is low.
 `timescale 1ns/1ps
 `celldefine
 module br_dbuf_f1 (A, CLK, Y);

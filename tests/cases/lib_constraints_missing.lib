@@ -1,5 +1,7 @@
 /* Deliberate test bug: the setup_rising group of B is left out. */
-/* br_dand2_f1's constraint groups as char wrote them into the tt Liberty once every constraint bench started from a previous cycle, without its delay, power and capacitance figures. */
+/* br_dand2_f1's constraint groups as char wrote them into the tt Liberty once every constraint bench
+   started from a previous cycle and the side inputs took their worst history, without its delay,
+   power and capacitance figures. */
 library (brdyn_tt_1p20V_25C) {
   time_unit : "1ns";
   capacitive_load_unit (1,pf);

@@ -1,5 +1,7 @@
 /* Deliberate test bug: on A the setup_rising group is labelled setup_falling with a rise_constraint table, and the setup_falling group setup_rising with a fall_constraint table. */
-/* br_dand2_f1's constraint groups as char wrote them into the tt Liberty once every constraint bench started from a previous cycle, without its delay, power and capacitance figures. */
+/* br_dand2_f1's constraint groups as char wrote them into the tt Liberty once every constraint bench
+   started from a previous cycle and the side inputs took their worst history, without its delay,
+   power and capacitance figures. */
 library (brdyn_tt_1p20V_25C) {
   time_unit : "1ns";
   capacitive_load_unit (1,pf);
@@ -52,7 +54,7 @@ library (brdyn_tt_1p20V_25C) {
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 2.507");
           index_2 ("0.0186, 2.507");
-          values ("-0.025922, 0.056542", "0.056542, -0.1");
+          values ("-0.019187, 0.056542", "0.056542, -0.1");
         }
       }
       timing () {

@@ -16,7 +16,7 @@ module br_hsinv_1 (A, Y);
 endmodule
 `endcelldefine
 
-// Footed domino AND2 whose inputs may only rise while CLK is high.
+// Footed domino AND2. Its inputs may rise in either phase of CLK and may fall only while CLK is low.
 `timescale 1ns/1ps
 `celldefine
 module br_dand2_f1 (A, B, CLK, Y);

@@ -2,8 +2,9 @@
 
 brdyn is a library of footed and footless domino cells for IHP SG13G2 at 1.2 V. The cells sit in rows
 that abut sg13g2_stdcell, are sized for the highest clock that a domino path holds after extraction, and
-come with Liberty and Verilog models that show the precharge race and the rule that data may only rise
-during evaluate. The circuits follow 'Part 9: Dynamic CMOS' (Yngvar Berg).
+come with Liberty and Verilog models that show the precharge race and when data may rise and fall: a
+footed cell's inputs may rise in either phase of CLK and fall only in precharge, and a footless cell's
+may rise only during evaluate. The circuits follow 'Part 9: Dynamic CMOS' (Yngvar Berg).
 
 Each cell is drawn in Magic on the kit's template, taken from sg13g2_inv_1: height 3.78 um on CoreSite,
 Metal1 rails, a substrate and a well tap in every cell, and full-width NWell and pSD strips. Magic cannot
