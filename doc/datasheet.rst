@@ -391,7 +391,7 @@ VSS, while it falls in precharge with the source near VDD less a threshold, so t
 is left to remove.
 
 The constraints at a data and CLK slew of 18.6 ps, the first point of each table, with Y loaded by 1 fF,
-from build/char/br_dand2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 2221021. Every
+from build/char/br_dand2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 86046fc. Every
 constraint bench starts from a real previous cycle, an evaluate with the whole pull-down on and a
 precharge of the least low width, and in setup_rising the other input is low through that precharge
 and rises as CLK starts to rise, onto the stack that the evaluate drained (Timing model rules, section
@@ -430,17 +430,17 @@ hold_falling is given beside the written zero.
      - 142.8 ps
      - 222.1 ps
 
-setup_rising is negative because the foot needs part of CLK's edge to turn on, so a data fall may land
-a little after CLK's 50% point. B's is later than A's: with A rising late, N1 and N2 are still drained
-when CLK rises and X shares its charge with them, so B must fall sooner. At a data slew of 2.507 ns and
-a CLK slew of 18.6 ps, B's setup_rising is +56.5 ps at tt and -21.7 ps at ss; before the side input
-took that history the library stated -100.0 ps at ss there, which let Y rise to 0.988 VDD
-(tests/constraints.test, ``side-history-and-ss``). The low phase is more than twice the high phase, because the precharge
-pMOS must also charge N1 and N2 through A and B while they stay high, and the slow output nMOS must pull
-Y under 10% of VDD. At the slowest CLK slew (2.507 ns) the widths are 121.4 and 1,255 ps at tt and 242.7
-and 1,545 ps at ss: with A and B high while CLK is low, the foot alone holds the precharge off the
-pull-down, so the low phase must last until the slow CLK is well below the foot's threshold. The Timing
-model rules give the benches.
+setup_rising is negative because the foot needs part of CLK's edge to turn on, so a data fall may land a
+little after CLK's 50% point. B's is later than A's: with A rising late, N1 and N2 are still drained when
+CLK rises and X shares its charge with them, so B must fall sooner. At a data slew of 2.507 ns and a CLK
+slew of 18.6 ps, B's setup_rising is +56.5 ps at tt and -21.7 ps at ss; before the side input took that
+history the library stated -100.0 ps at ss there, which let Y rise to 0.988 VDD (tests/constraints.test,
+``side-history-and-ss``, in the same CI run). The low phase is more than twice the high phase, because
+the precharge pMOS must also charge N1 and N2 through A and B while they stay high, and the slow output
+nMOS must pull Y under 10% of VDD. At the slowest CLK slew (2.507 ns) the widths are 121.4 and 1,255 ps
+at tt and 242.7 and 1,545 ps at ss: with A and B high while CLK is low, the foot alone holds the
+precharge off the pull-down, so the low phase must last until the slow CLK is well below the foot's
+threshold. The Timing model rules give the benches.
 
 br_dbuf_f1
 ----------
@@ -605,7 +605,7 @@ slow, for the same reason as in br_dand2_f1.
      - 6.15 fJ
 
 Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, each bench after a real previous
-cycle, from build/char/br_dbuf_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 2221021:
+cycle, from build/char/br_dbuf_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 86046fc:
 
 .. list-table::
    :header-rows: 1
@@ -825,7 +825,7 @@ leakage simulation below reaches every state with CLK high from a precharge, so 
 solution.
 
 Constraints at a data and CLK slew of 18.6 ps with Y loaded by 1 fF, each bench after a real previous
-cycle, from build/char/br_dor2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 2221021:
+cycle, from build/char/br_dor2_f1/CORNER/constraints.log of the CI run of 2026-12-21 on commit 86046fc:
 
 .. list-table::
    :header-rows: 1
@@ -863,9 +863,9 @@ checks each pin alone and both may fall at their own limits; both branches then 
 fall. At a data slew of 2.507 ns and a CLK slew of 18.6 ps the data must therefore fall 95.7 ps before
 CLK's rise at tt and may fall 21.7 ps after it at ss. Before the other input took that history, the
 library stated -139.1 and -256.5 ps there, and at tt Y then rose to 1.000 VDD (tests/constraints.test,
-``side-history-or-tt``). Behind a kit latch that is open while CLK is low, 95.7 ps is a tenth of the low
-phase at the block's stated 500 MHz, so the cell stays usable there; OpenSTA checks the figure on each
-path.
+``side-history-or-tt``, in the same CI run). Behind a kit latch that is open while CLK is low, 95.7 ps is
+a tenth of the low phase at the block's stated 500 MHz, so the cell stays usable there; OpenSTA checks
+the figure on each path.
 
 Demo block
 ----------
@@ -1076,23 +1076,25 @@ The Verilog models in verilog/brdyn.v carry specify delays from the tt Liberty a
 second load (0.216 ns, 4.16 fF), and the test ``specify-committed`` (tests/liberty.test) reads each one
 back to its table entry.
 
-The constraint tables of a domino cell are found by bisection. Every point of every table first has
-both ends of its bracket simulated, one that must fail and one that must pass, and then 6 halvings, so
-8 rounds a point. Each round of all points is one ngspice session. The low phase comes first, since its
+The constraint tables of a domino cell are found by bisection. Every point of every table first has both
+ends of its bracket simulated, one that must fail and one that must pass, and then 6 halvings, so 8
+rounds a point. Each round of all points is one ngspice session. The low phase comes first, since its
 widths are the precharge of every other bench's previous cycle, and hold_falling last, since its pin
 rises at the setup_falling found at the same point. A round of a low-phase point is one transient for
-each data input and each of five places of its fall in the precharge, 10 for br_dand2_f1, and of any
-other point one transient. br_dand2_f1 has 28 points a corner (six 2 x 2 data tables and two 2-point
-width tables), so 368 transients. Its last steps range from 1.5 ps (hold_falling at the fastest slews)
-to 74 ps (setup_falling at the slowest).
+each data input and each of five places of its fall in the precharge, and one more for each data input
+whose state holds another input high, which rises late onto the drained stack: 12 for br_dand2_f1, 10 for
+br_dor2_f1. A round of any other point is one transient. br_dand2_f1 has 28 points a corner (six 2 x 2
+data tables and two 2-point width tables), so 400 transients. Its last steps range from 1.5 ps
+(hold_falling at the fastest slews) to 74 ps (setup_falling at the slowest).
 
-In the CI run of 2026-12-21 on commit 2221021, ``char`` ran 1,157 transients at tt and 1,157 at ss: 26
-for br_hsinv_1, 243 for br_dbuf_f1 (16 constraint points) and 444 each for br_dand2_f1 and br_dor2_f1,
-every cell with its probe. The two corners together, 2,314 transients, are under a third of the plan's
-budget of 8,000 for the whole library. Its ngspice sessions took 230.1 s at tt and 229.4 s at ss, summed
-over the cells, which ran two at a time on two cores, and the test stage ran 429 transients of its own.
-Before the low phase was judged in parts, in the CI run of 2026-12-21 on commit a8eb0fb, ``char`` ran 805
-at each corner.
+In the CI run of 2026-12-21 on commit 86046fc, ``char`` ran 1,189 transients at tt and 1,189 at ss: 26
+for br_hsinv_1, 243 for br_dbuf_f1 (16 constraint points), 476 for br_dand2_f1 and 444 for br_dor2_f1,
+every cell with its probe. The two corners together, 2,378 transients, are under a third of the plan's
+budget of 8,000 for the whole library. Its ngspice sessions took 359.2 s at tt and 386.6 s at ss, summed
+over the cells, which ran two at a time on two cores, and the test stage ran 457 transients of its own.
+Before the side inputs took their worst history, in the CI run of 2026-12-21 on commit 2221021, ``char``
+ran 1,157 at each corner, and before the low phase was judged in parts, in the CI run of 2026-12-21 on
+commit a8eb0fb, 805.
 
 The arcs check of ``signoff run signoff/brdyn.toml`` in that run simulated every delay, slew,
 capacitance, leakage and energy table again, at one grid point and at each sharp bend, and all 197 of its
@@ -1101,7 +1103,7 @@ items passed: delays and slews within 5% or 2 ps, pin capacitance, leakage and e
 allowed input sequence shows them. The project's own test
 re-simulates them instead (Timing model rules, section Constraint benches), and ``sweep-setup-falling``
 (tests/sweep.test) checks A's setup_falling at the fastest slews with a 2 ps sweep of its own, after the
-same previous cycle. In the CI run on commit 2221021 it found 52 ps against the 52.5 ps written.
+same previous cycle. In the CI run on commit 86046fc it found 52 ps against the 52.5 ps written.
 
 Chain4 sizing sweep
 -------------------

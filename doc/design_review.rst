@@ -381,15 +381,16 @@ a later part stands in signoff/pending under its key.
        input is high (Timing model rules, section Constraint benches). The side levels come from each
        cell's function (``side_states`` in tcl/char.tcl). B's setup_rising of br_dand2_f1 moved from
        -25.9 to -19.2 ps at tt and from -32.7 to -19.2 ps at ss at (0, 0), and from -100.0 to -21.7 ps at
-       ss at (1, 0); A's figures and the low phase did not move (``tclsh brdyn.tcl char`` on the working
-       tree of 2026-12-21 before the commit that closed the issue 'Side inputs at their worst legal
-       history in the benches that keep Y low').
+       ss at (1, 0); A's figures and the low phase did not move (CI run of 2026-12-21 on commit 86046fc
+       against the one on 2221021). char's transients rose from 1,157 to 1,189 a corner.
      - ``side-history-and-ss`` (tests/constraints.test): at ss B (1, 0), at the -100.0 ps stated before,
        char's bench with A steady high keeps Y at 0.051 VDD and the new bench lets it rise to 0.988
        VDD; at the new -21.7 ps the new bench keeps it at 0.039 VDD. ``side-stack-drained`` reads N1
-       and N2 below 0.1 V where A starts to rise. ``setup-rising-stated-*`` read every stated
-       setup_rising point's bench in the run's constraints.log. ``side-rise-and`` and ``side-low-part``
-       check the sources. Figures from the same working-tree run.
+       and N2 below 0.1 V where A starts to rise: both at -0.246 V, pushed under VSS as A and CLK fall
+       while they float. ``setup-rising-stated-*`` read every stated setup_rising point's bench in the
+       run's constraints.log. ``side-rise-and`` and ``side-low-part`` check the sources. Figures from
+       the CI run of 2026-12-21 on commit 86046fc (the test's log and
+       build/test/side_history_br_dand2_f1_ss/side.log).
    * - R17
      - setup_rising holds br_dor2_f1's other input low. With both inputs high at CLK's rise and falling
        together, every one of its 16 setup_rising points let Y rise to 0.15 to 1.00 VDD (the plan review's
@@ -399,14 +400,14 @@ a later part stands in signoff/pending under its key.
        with the pin under test, at its time and slew. Every setup_rising point of br_dor2_f1 moved later:
        at (0, 0) from -32.7 to -25.9 ps at tt and from -39.4 and -46.1 ps to -32.7 ps at ss, at (1, 0)
        from -139.1 to +95.7 ps at tt and from -256.5 to -21.7 ps at ss, at (1, 1) from -600.8 to
-       -386.1 ps at ss (same run as R16). The plan review needed +46.2 ps at tt (1, 0); char's
+       -386.1 ps at ss (CI runs as for R16). The plan review needed +46.2 ps at tt (1, 0); char's
        six-step bisection puts the boundary between +56.6 and +95.7 ps, so its bench is the harder one.
        The low phase gains no part here: each input decides Y with the other low, so nothing rises in
        the precharge (``bench-low-parts-or``).
      - ``side-history-or-tt`` (tests/constraints.test): at tt A (1, 0), at the -139.1 ps stated before,
        char's bench with B falling late keeps Y at 0.095 VDD and the new bench lets it rise to 1.000 VDD;
-       at the new +95.7 ps the new bench keeps it at 0.028 VDD. ``side-fall-or`` checks the sources and
-       ``setup-rising-stated-br_dor2_f1-*`` every stated point.
+       at the new +95.7 ps the new bench keeps it at 0.028 VDD (CI run of 2026-12-21 on commit 86046fc).
+       ``side-fall-or`` checks the sources and ``setup-rising-stated-br_dor2_f1-*`` every stated point.
    * - R18
      - Every signal pin was a Metal1 strip 0.16 um wide, narrower than a Via1 landing (0.21 x 0.29 um),
        so OpenROAD reached each pin only by a via hanging off its edge. In tests/route.test on those LEFs,

@@ -583,6 +583,21 @@ test side-low-part {in the low phase's part Alow, A crosses 50% with CLK's fall 
         [format %.1f [expr {([dict get $clock t2] - [dict get $b t2] - [dict get $b r2]) * 1e12}]] [dict get $b v2]
 } -result {Alow 1 0 1 0.0 1.2}
 
+# A function in which the pin decides Y in more than one state gets one part a state: for A of
+# A&B|C&D, C and D fall with A in the first, C rises late in the second and D in the third; B rises
+# late in all three. No cell of ours has such a function yet.
+test side-parts-ao22 {setup_rising takes a part for each state in which the pin decides Y} -body {
+    set info [brdyn::with_precharge [brdyn::constraint_info [dict create kind footed function {CLK&(A&B | C&D)} \
+        clock CLK data {A B C D} evaluate {A B} output Y] [brdyn::char_grid tt]] {200e-12 1.5e-9}]
+    set bench [brdyn::constraint_bench $info 1.2 [brdyn::constraint_search $info setup_rising A 0 0] 20e-12 p]
+    lmap part [dict get $bench parts] {
+        list [dict get $part name] [lmap pin {B C D} {
+            set source [dict get $part sources $pin]
+            expr {[dict get $source v2] == 1.2 ? "rise" : "fall"}
+        }]
+    }
+} -result {{p#s1 {rise fall fall}} {p#s2 {rise rise fall}} {p#s3 {rise fall rise}}}
+
 # A second simulation at two points of findings R16 and R17: char's bench with the side inputs as they
 # were before, steady high in br_dand2_f1 and falling late in br_dor2_f1, and with the side inputs of the
 # bench now. At the figure the Liberty stated before (tests/cases/setup_rising_before.txt) the old history
