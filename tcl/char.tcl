@@ -153,7 +153,6 @@ proc brdyn::side_states {info pin} {
 }
 
 # KIT GRID
-# KIT GRID
 
 proc brdyn::kit_library {corner} {
     variable kit_lib_folder
