@@ -275,7 +275,7 @@ proc brdyn::bench_hold_falling {info vdd pin value data_ramp clock_ramp setup la
 # at 50%. An input that is low in that state falls late, at the fastest slew.
 proc brdyn::bench_width_high {info vdd value clock_ramp precharge} {
     variable full_pct
-    set fast [ramp [lindex [dict get $info constraint_slews] 0]]
+    set fast [fast_ramp $info]
     set rise [first_rise [list [expr {$precharge + $clock_ramp / 2.0}] [expr {$clock_ramp / 2.0 + $fast}]]]
     set fall [expr {$rise + $value}]
     set sources [dict create]
@@ -340,9 +340,12 @@ proc brdyn::bench_width_low {info vdd value clock_ramp latest} {
         }
     }
     foreach pin [dict get $info data] {
-        set states [lmap state [side_states $info $pin] {
-            expr {1 in [dict values $state] ? $state : [continue]}
-        }]
+        set states {}
+        foreach state [side_states $info $pin] {
+            if {1 in [dict values $state]} {
+                lappend states $state
+            }
+        }
         set index 0
         foreach state $states {
             set sources [low_side_sources $info $vdd $state $rise $clock_ramp $value $fall $fast]

@@ -631,10 +631,10 @@ proc side_history {cell corner pin i j} {
     set search [brdyn::constraint_search $info setup_rising $pin $i $j]
 
     # the old bench with the least low width stated before, the new one with the built Liberty's
+    set built [brdyn::liberty_precharge $text $cell $info]
     set benches {}
-    foreach {history value widths} [list old $old [lreplace [brdyn::liberty_precharge $text $cell $info] $j $j \
-            [expr {$old_precharge * 1e-9}]] new $old [brdyn::liberty_precharge $text $cell $info] \
-            stated $new [brdyn::liberty_precharge $text $cell $info]] {
+    foreach {history value widths} [list old $old [lreplace $built $j $j [expr {$old_precharge * 1e-9}]] \
+            new $old $built stated $new $built] {
         set bench [brdyn::constraint_bench [brdyn::with_precharge $info $widths] $vdd $search [expr {$value * 1e-9}] $history]
         if {$history eq "old"} {
             set clock_ramp [dict get $search clock_ramp]
