@@ -525,8 +525,10 @@ proc brdyn::figure {blocks point name where} {
 proc brdyn::probe {folder cell info netlist vdd slew load} {
     set point [probe_point $info $vdd $slew $load]
     set deck [concat [char_deck $cell $info $netlist $vdd] [control [point_control $point]]]
-    set blocks [run_deck $folder probe $deck]
-    set where [relative [file join $folder probe.log]]
+    return [probe_settle [run_deck $folder probe $deck] $load [relative [file join $folder probe.log]]]
+}
+
+proc brdyn::probe_settle {blocks load where} {
     set settle [dict create cmax $load]
     foreach edge {rise fall} {
         dict set settle $edge [figure $blocks probe settle_$edge $where]
