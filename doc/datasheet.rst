@@ -1055,7 +1055,13 @@ Windows are sized to each point. A probe transient per cell and corner times how
 within 5% of its rail after the fastest edge into the largest load. A window is then the input ramp, plus
 0.3 ns, plus 1.5 times that settling time scaled to the point's load. Y must end every window within 5%
 of its rail, or ``char`` stops. The largest step is a tenth of the fastest output edge the point can
-have, and at most 20 ps.
+have, and at most 20 ps. No input ramp gives Y a faster edge than the probe's input does into the same
+load, so that edge is taken as 0.4 of the probe's settling time scaled to the point's load, and never
+under 10 ps. The ramp itself sets no bound, because the foot and the output inverter have gain. The
+tests ``step-edges-CELL-CORNER`` (tests/step.test) hold every transition of the built Liberty to ten or
+more largest steps of its point, and ``converged-CELL-CORNER`` runs every arc of every cell again at the
+two slowest slews into 1 fF, at 1 ps and at 0.5 ps, and holds each delay and transition within 5% or
+2 ps of the finer run.
 
 Pin capacitance is the charge that the input's source delivers on its rising and on its falling edge,
 over VDD, at 0.216 ns and 1 fF. Leakage is the DC power of every input state from all sources, the

@@ -425,3 +425,9 @@ a later part stands in signoff/pending under its key.
        with every pin of ours reached and no violation on the committed LEFs, in runs of tests/route.test on
        the working tree of 2026-12-21 after commit 09dfa7b. ``block-flow-clean`` (tests/block_flow.test)
        on the 197-instance block that ``all`` places, clocks and routes from build/lef.
+   * - C1
+     - char assumed no output edge faster than a tenth of its input ramp; br_dand2_f1's tt CLK
+       rise_transition at 2.507 ns, 1 fF read 53.04, not 49.94 ps.
+     - low
+     - Step from the probe's edge at the load.
+     - tests/step.test

@@ -276,13 +276,15 @@ proc brdyn::window {ramp load settle cmax} {
     return [expr {$ramp + $window_base + $window_margin * $settle * $load / $cmax}]
 }
 
-# Largest step: a tenth of the fastest output edge the point measures. That edge is taken as no
-# faster than a tenth of the input ramp, 0.4 of the probe's settling time scaled to the load, or 10 ps,
-# whichever is slowest. A 20 ps step read br_dand2_f1's 12 ps output transition into 1 fF as 18 ps.
-proc brdyn::largest_step {ramp load cmax settles} {
+# Largest step: a tenth of the fastest output edge the point can have. No input ramp gives Y a faster
+# edge than the probe's fastest input does into the same load, taken as 0.4 of the probe's settling time
+# scaled to the load and never under 10 ps. The ramp sets no bound of its own, because the foot and the
+# high-skew inverter have gain: br_dand2_f1's Y still rises in 50 ps behind a 4.2 ns CLK ramp, and a
+# 20 ps step read that edge as 53 ps.
+proc brdyn::largest_step {load cmax settles} {
     variable step_most
     set fastest [tcl::mathfunc::min {*}[lmap settle $settles {
-        expr {max(0.1 * $ramp, 0.4 * $settle * $load / $cmax, 10e-12)}
+        expr {max(0.4 * $settle * $load / $cmax, 10e-12)}
     }]]
     return [expr {min($step_most, $fastest / 10.0)}]
 }
@@ -326,7 +328,7 @@ proc brdyn::clock_point {info vdd name slew load settle} {
             [charge_measure q_rise v$node $t1 $t2] [charge_measure q_fall v$node $t2 $stop] \
             [end_measure y_rise $t2] [end_measure y_fall $stop]]]
     return [dict create name $name sources $sources load $load stop $stop \
-        step [largest_step $ramp $load [dict get $settle cmax] [dict values [dict filter $settle key rise fall]]] \
+        step [largest_step $load [dict get $settle cmax] [dict values [dict filter $settle key rise fall]]] \
         measures $measures windows [list rise [expr {$t2 - $t1}] fall [expr {$stop - $t2}]]]
 }
 
@@ -357,7 +359,7 @@ proc brdyn::data_point {info vdd pin name slew load settle} {
             [charge_measure q_rise v$node $t1 $clock_fall] [charge_measure q_fall v$node $t2 $stop] \
             [end_measure y_rise $clock_fall]]]
     return [dict create name $name sources $sources load $load stop $stop \
-        step [largest_step $ramp $load $cmax [list [dict get $settle rise]]] measures $measures \
+        step [largest_step $load $cmax [list [dict get $settle rise]]] measures $measures \
         windows [list rise [expr {$clock_fall - $t1}]]]
 }
 
@@ -379,7 +381,7 @@ proc brdyn::static_point {info vdd name slew load settle} {
             [charge_measure q_rise v$node $t1 $t2] [charge_measure q_fall v$node $t2 $stop] \
             [end_measure y_fall $t2] [end_measure y_rise $stop]]]
     return [dict create name $name sources [dict create $pin [pulse 0 $vdd $t1 $ramp $t2 $ramp]] \
-        load $load stop $stop step [largest_step $ramp $load $cmax [dict values [dict filter $settle key rise fall]]] \
+        load $load stop $stop step [largest_step $load $cmax [dict values [dict filter $settle key rise fall]]] \
         measures $measures windows [list fall $fall_window rise $rise_window]]
 }
 

@@ -128,7 +128,7 @@ test block-path-loads {wire and pins give OpenSTA's cap on every net, and the lo
     set stages [brdyn::block_path_loads [dict get $path stages] $nets \
         [brdyn::block_path_spef [case block_path_spef.txt]] [brdyn::block_path_libraries]]
     lmap stage $stages {format %.2f [expr {[dict get $stage load] * 1e3}]}
-} -result {5.64 1.28 4.18 2.38 1.83 4.10 1.26 45.80 3.76 6.01}
+} -result {5.65 1.28 4.18 2.38 1.83 4.10 1.26 45.81 3.76 6.01}
 
 test block-path-loads-no-wire {a net whose wire is missing from the loads fails against OpenSTA's cap} -body {
     set path [lindex [report_case block_path_report.txt] 1]

@@ -113,17 +113,25 @@ test grid-corner {the tt grid spans the kit's range in five points} -body {
 } -result {5 0.0186 2.507 5 0.001 0.3}
 
 test step-fastest-either-order {the largest step follows the faster of two output edges, in either order} -body {
-    list [format %.4g [brdyn::largest_step 30e-12 100e-15 300e-15 {1e-9 3e-9}]] \
-        [format %.4g [brdyn::largest_step 30e-12 100e-15 300e-15 {3e-9 1e-9}]]
+    list [format %.4g [brdyn::largest_step 100e-15 300e-15 {1e-9 3e-9}]] \
+        [format %.4g [brdyn::largest_step 100e-15 300e-15 {3e-9 1e-9}]]
 } -result {1.333e-11 1.333e-11}
 
-test step-least {the fastest point steps by a tenth of 10 ps} -body {
-    format %.4g [brdyn::largest_step 1e-12 1e-18 300e-15 {1e-9 1e-9}]
-} -result {1e-12}
+test step-least {an edge scaled just over 10 ps sets the step, and one just under is held at 10 ps} -body {
+    list [format %.4g [brdyn::largest_step 1e-15 300e-15 {7.575e-9}]] \
+        [format %.4g [brdyn::largest_step 1e-15 300e-15 {7.425e-9}]]
+} -result {1.01e-12 1e-12}
 
-test step-most {a slow point is held at the largest step} -body {
-    brdyn::largest_step 4e-9 300e-15 300e-15 {5e-9 6e-9}
-} -result {2e-11}
+test step-most {an edge just over 200 ps is held at the largest step, and one just under steps by a tenth} -body {
+    list [format %.4g [brdyn::largest_step 300e-15 300e-15 {502.5e-12}]] \
+        [format %.4g [brdyn::largest_step 300e-15 300e-15 {497.5e-12}]]
+} -result {2e-11 1.99e-11}
+
+# br_dand2_f1's tt probe settles in 1.213 ns (rise) and 5.615 ns (fall) into 0.3 pF. Its Y rises in
+# 50 ps behind the slowest CLK ramp into 1 fF, so that point needs a step near 5 ps or less.
+test step-light-load {a point into 1 fF steps by a tenth of 10 ps, whatever its ramp} -body {
+    format %.4g [brdyn::largest_step 1e-15 300e-15 {1.213e-9 5.615e-9}]
+} -result {1e-12}
 
 test ramp-slew {the ramp's 20-80% time is the slew} -body {
     format %.4g [brdyn::ramp 0.06]

@@ -11,7 +11,7 @@ module br_hsinv_1 (A, Y);
 
   // Delays at input slew 0.216 ns and load 0.004162 pF
   specify
-    (A => Y)                     = (0.078296, 0.11408);
+    (A => Y)                     = (0.078307, 0.11409);
   endspecify
 endmodule
 `endcelldefine
@@ -41,7 +41,7 @@ module br_dbuf_f1 (A, CLK, Y);
 
   // Delays at input slew 0.216 ns and load 0.004162 pF
   specify
-    (posedge CLK => (Y : CLK))   = 0.092003;
+    (posedge CLK => (Y : CLK))   = 0.09197;
     (negedge CLK => (Y : CLK))   = 0.20108;
     (posedge A => (Y : A))       = 0.10589;
   endspecify
@@ -79,10 +79,10 @@ module br_dand2_f1 (A, B, CLK, Y);
 
   // Delays at input slew 0.216 ns and load 0.004162 pF
   specify
-    (posedge CLK => (Y : CLK))   = 0.092535;
-    (negedge CLK => (Y : CLK))   = 0.2014;
-    (posedge A => (Y : A))       = 0.093193;
-    (posedge B => (Y : B))       = 0.1059;
+    (posedge CLK => (Y : CLK))   = 0.092496;
+    (negedge CLK => (Y : CLK))   = 0.20139;
+    (posedge A => (Y : A))       = 0.093199;
+    (posedge B => (Y : B))       = 0.10589;
   endspecify
 endmodule
 `endcelldefine
@@ -118,8 +118,8 @@ module br_dor2_f1 (A, B, CLK, Y);
 
   // Delays at input slew 0.216 ns and load 0.004162 pF
   specify
-    (posedge CLK => (Y : CLK))   = 0.12509;
-    (negedge CLK => (Y : CLK))   = 0.20186;
+    (posedge CLK => (Y : CLK))   = 0.12508;
+    (negedge CLK => (Y : CLK))   = 0.20184;
     (posedge A => (Y : A))       = 0.11714;
     (posedge B => (Y : B))       = 0.11719;
   endspecify
