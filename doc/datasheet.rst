@@ -315,7 +315,7 @@ about 5 um.
 The Verilog model gives Y = CLK & A & B. A fall of A or B while CLK is high sets Y to X until CLK
 falls.
 
-At the same point as br_hsinv_1 (0.216 ns, 17.3 fF), from ``tclsh brdyn.tcl all`` in the same CI run
+At the same point as br_hsinv_1 (0.216 ns, 17.3 fF), from ``tclsh brdyn.tcl all`` in the CI run of 2026-12-21 on commit 5581553
 (build/char/report_tt.txt and report_ss.txt). The evaluate and data arcs are set beside the kit AND2's
 rising A to X, and the precharge arc beside its falling A to X.
 
@@ -338,7 +338,7 @@ rising A to X, and the precharge arc beside its falling A to X.
      - 458.8 ps
      - 235.3 ps
    * - A rising in evaluate to Y rising
-     - 114.7 ps
+     - 114.6 ps
      - 179.7 ps
      - 167.8 ps
      - 260.6 ps
@@ -362,11 +362,11 @@ the phase-width constraints bound.
      - 9.20 / 8.78 fF
      - 8.78 / 8.34 fF
    * - capacitance of A, rising / falling
-     - 3.96 / 2.20 fF
+     - 3.97 / 2.20 fF
      - 3.83 / 2.17 fF
    * - capacitance of B, rising / falling
      - 3.73 / 2.15 fF
-     - 3.57 / 2.13 fF
+     - 3.58 / 2.13 fF
    * - leakage, mean of the eight states
      - 250.8 pW
      - 1147.7 pW
@@ -377,7 +377,7 @@ the phase-width constraints bound.
      - 383.4 pW (A, B and CLK high)
      - 1572.1 pW (A and B high, CLK low)
    * - energy of an evaluate, CLK rising (rise_power)
-     - 6.34 fJ
+     - 6.33 fJ
      - 5.01 fJ
    * - energy of a precharge, CLK falling (fall_power)
      - 21.42 fJ
@@ -542,8 +542,8 @@ Beside the kit's buffer, from ``signoff run signoff/brdyn.toml`` in the CI run o
 
 The Verilog model gives Y = CLK & A. A fall of A while CLK is high sets Y to X until CLK falls.
 
-At 0.216 ns and 17.3 fF, from ``tclsh brdyn.tcl all`` in the same CI run (build/char/report_tt.txt and
-report_ss.txt). The evaluate and data arcs are set beside the kit buffer's
+At 0.216 ns and 17.3 fF, from ``tclsh brdyn.tcl all`` in the CI run of 2026-12-21 on commit 5581553
+(build/char/report_tt.txt and report_ss.txt). The evaluate and data arcs are set beside the kit buffer's
 rising A to X, and the precharge arc beside its falling A to X.
 
 .. list-table::
@@ -584,7 +584,7 @@ slow, for the same reason as in br_dand2_f1.
      - 4.65 / 4.45 fF
    * - capacitance of A, rising / falling
      - 2.30 / 1.29 fF
-     - 2.23 / 1.29 fF
+     - 2.24 / 1.28 fF
    * - leakage, mean of the four states
      - 177.3 pW
      - 968.8 pW
@@ -743,7 +743,7 @@ and the kit's LEF:
 The Verilog model gives Y = CLK & (A | B). A fall of A or B while CLK is high sets Y to X until CLK falls,
 unless the other input is high, since Y is then high whichever way the falling input goes.
 
-At 0.216 ns and 17.3 fF, from the same ``all`` run. The evaluate and A arcs are set beside the kit OR2's
+At 0.216 ns and 17.3 fF, from ``all`` in the CI run of 2026-12-21 on commit 5581553. The evaluate and A arcs are set beside the kit OR2's
 rising A to X, the B arc beside its rising B to X, and the precharge arc beside its falling A to X.
 
 .. list-table::
@@ -786,11 +786,11 @@ accepted for its ratio of 0.653.
      - tt
      - ss
    * - capacitance of CLK, rising / falling
-     - 3.50 / 3.39 fF
+     - 3.50 / 3.40 fF
      - 3.37 / 3.26 fF
    * - capacitance of A, rising / falling
      - 2.25 / 1.33 fF
-     - 2.18 / 1.31 fF
+     - 2.18 / 1.32 fF
    * - capacitance of B, rising / falling
      - 2.10 / 1.17 fF
      - 2.03 / 1.16 fF
@@ -885,7 +885,7 @@ tracks, builds the clock tree of kit buffers with every domino CLK pin and latch
 with sg13g2_fill cells, extracts a SPEF with OpenRCX and merges the kit's GDS and ours with the
 platform's KLayout scripts. The figures below are from build/block/report.txt, the OpenSTA runs under
 build/block and the logs of tests/block_sta.test and tests/block_path.test in the CI run of 2026-12-21
-on commit bdb4ab8.
+on commit 5581553.
 
 .. list-table::
    :header-rows: 1
@@ -1005,7 +1005,7 @@ Liberty capacitance of its other pins, agrees with OpenSTA within 1% overall and
      - 94.9 ps
    * - choose5, br_dor2_f1
      - B rise to Y rise
-     - 62.1 ps
+     - 62.0 ps
      - 63.5 ps
    * - total
      -
@@ -1093,11 +1093,11 @@ br_dor2_f1. A round of any other point is one transient. br_dand2_f1 has 28 poin
 data tables and two 2-point width tables), so 400 transients. Its last steps range from 1.5 ps
 (hold_falling at the fastest slews) to 74 ps (setup_falling at the slowest).
 
-In the CI run of 2026-12-21 on commit 86046fc, ``char`` ran 1,189 transients at tt and 1,189 at ss: 26
+In the CI run of 2026-12-21 on commit 5581553, ``char`` ran 1,189 transients at tt and 1,189 at ss: 26
 for br_hsinv_1, 243 for br_dbuf_f1 (16 constraint points), 476 for br_dand2_f1 and 444 for br_dor2_f1,
 every cell with its probe. The two corners together, 2,378 transients, are under a third of the plan's
-budget of 8,000 for the whole library. Its ngspice sessions took 359.2 s at tt and 386.6 s at ss, summed
-over the cells, which ran two at a time on two cores, and the test stage ran 457 transients of its own.
+budget of 8,000 for the whole library. Its ngspice sessions took 420.7 s at tt and 450.4 s at ss, summed
+over the cells, which ran two at a time on two cores, and the test stage ran 529 transients of its own.
 Before the side inputs took their worst history, in the CI run of 2026-12-21 on commit 2221021, ``char``
 ran 1,157 at each corner, and before the low phase was judged in parts, in the CI run of 2026-12-21 on
 commit a8eb0fb, 805.
