@@ -315,9 +315,9 @@ about 5 um.
 The Verilog model gives Y = CLK & A & B. A fall of A or B while CLK is high sets Y to X until CLK
 falls.
 
-At the same point as br_hsinv_1 (0.216 ns, 17.3 fF), from ``tclsh brdyn.tcl all`` in the CI run of 2026-12-21 on commit 5581553
-(build/char/report_tt.txt and report_ss.txt). The evaluate and data arcs are set beside the kit AND2's
-rising A to X, and the precharge arc beside its falling A to X.
+At the same point as br_hsinv_1 (0.216 ns, 17.3 fF), from ``tclsh brdyn.tcl all`` in the CI run of
+2026-12-21 on commit 5581553 (build/char/report_tt.txt and report_ss.txt). The evaluate and data arcs
+are set beside the kit AND2's rising A to X, and the precharge arc beside its falling A to X.
 
 .. list-table::
    :header-rows: 1
@@ -743,8 +743,9 @@ and the kit's LEF:
 The Verilog model gives Y = CLK & (A | B). A fall of A or B while CLK is high sets Y to X until CLK falls,
 unless the other input is high, since Y is then high whichever way the falling input goes.
 
-At 0.216 ns and 17.3 fF, from ``all`` in the CI run of 2026-12-21 on commit 5581553. The evaluate and A arcs are set beside the kit OR2's
-rising A to X, the B arc beside its rising B to X, and the precharge arc beside its falling A to X.
+At 0.216 ns and 17.3 fF, from ``all`` in the CI run of 2026-12-21 on commit 5581553. The evaluate and
+A arcs are set beside the kit OR2's rising A to X, the B arc beside its rising B to X, and the precharge
+arc beside its falling A to X.
 
 .. list-table::
    :header-rows: 1
