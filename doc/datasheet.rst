@@ -959,7 +959,11 @@ precharge is tightest, is not timed yet (plan:corner:ff).
 The worst domino path at tt runs from rail_bl7's CLK through the ne tree and the q select to
 latch_y5's D. ngspice on the extracted cells of that path, each net loaded by its SPEF capacitance and the
 Liberty capacitance of its other pins, agrees with OpenSTA within 1% overall and 4% in each stage
-(tests/block_path.test):
+(tests/block_path.test). In that bench the side inputs of the later domino stages (above7's A and
+take_q5's B) are ideal sources that rise from CLK's half swing over one CLK ramp, ahead of the path's
+input. In the block, above7's A and B both rise from domino stages within a few picoseconds of each other.
+A br_dand2_f1 driven that way is slower than OpenSTA gives, because OpenSTA takes the later input with the
+other already high, as char's data arcs are taken. The 4% holds for the bench's early side inputs only.
 
 .. list-table::
    :header-rows: 1

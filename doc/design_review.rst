@@ -431,3 +431,9 @@ a later part stands in signoff/pending under its key.
      - low
      - Step from the probe's edge at the load.
      - tests/step.test
+   * - P1
+     - The block path bench raises above7's A ideally, ahead of B. In the block both rise from domino
+       stages picoseconds apart, slower than OpenSTA gives.
+     - low
+     - Stated in the brdyn datasheet, section Demo block.
+     - No bench yet.
