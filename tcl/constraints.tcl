@@ -773,11 +773,8 @@ proc brdyn::recheck_constraints {liberty_file cell corner log_file folder} {
     if {![file readable $netlist]} {
         fail "no extracted netlist build/extracted/$cell.spice (run views $cell first)"
     }
-    if {![file readable $liberty_file]} {
-        fail "no Liberty [relative $liberty_file]"
-    }
     set info [constraint_info $info [char_grid $corner]]
-    set text [read_file $liberty_file]
+    set text [liberty_text $liberty_file]
     set info [with_precharge $info [liberty_precharge $text $cell $info]]
     set logged [constraint_log $log_file]
     set vdd [dict get [corner $corner] vdd]

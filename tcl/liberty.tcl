@@ -7,6 +7,13 @@ namespace eval brdyn {
 
 # GROUPS
 
+proc brdyn::liberty_text {file} {
+    if {![file readable $file]} {
+        fail "no Liberty [relative $file]"
+    }
+    return [read_file $file]
+}
+
 # Index of the brace that closes the one at open, or -1; braces in strings and comments do not count.
 proc brdyn::liberty_close {text open} {
     set depth 0

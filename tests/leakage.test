@@ -87,10 +87,7 @@ proc leakage::verdicts {liberty second} {
 # The cell's leakage_power values by state, as written; a group without a when, or a state given twice,
 # is refused.
 proc leakage::liberty_states {file cell} {
-    if {![file readable $file]} {
-        brdyn::fail "no Liberty [brdyn::relative $file]"
-    }
-    set body [brdyn::liberty_cell [brdyn::read_file $file] $cell]
+    set body [brdyn::liberty_cell [brdyn::liberty_text $file] $cell]
     set states [dict create]
     foreach group [brdyn::liberty_groups $body leakage_power] {
         set attributes [brdyn::liberty_attributes [lindex $group 1]]

@@ -42,14 +42,6 @@ proc step::tables {info arc} {
     return $tables
 }
 
-proc step::built_text {corner} {
-    set library [brdyn::library_file $corner]
-    if {![file readable $library]} {
-        brdyn::fail "no Liberty [brdyn::relative $library]"
-    }
-    return [brdyn::read_file $library]
-}
-
 # One entry of a table as {slew load value}, in ns and pF.
 proc step::entry {text cell info entry i j} {
     lassign $entry related type table
@@ -107,7 +99,7 @@ proc step::disagreeing {cell corner points} {
     variable steps
     set info [brdyn::char_cell $cell]
     set vdd [dict get [brdyn::corner $corner] vdd]
-    set text [built_text $corner]
+    set text [brdyn::liberty_text [brdyn::library_file $corner]]
     set netlist [brdyn::path build extracted $cell.spice]
     if {![file readable $netlist]} {
         brdyn::fail "no extracted netlist [brdyn::relative $netlist]"
@@ -211,7 +203,7 @@ proc step::thin_edges {transitions steps} {
 # char deck that made them.
 proc step::built_thin_edges {cell corner} {
     set info [brdyn::char_cell $cell]
-    set text [built_text $corner]
+    set text [brdyn::liberty_text [brdyn::library_file $corner]]
     set deck [file join [brdyn::char_folder $cell $corner] char.sp]
     if {![file readable $deck]} {
         brdyn::fail "no char deck [brdyn::relative $deck]"
@@ -257,7 +249,7 @@ test step-verdict-least {under 40 ps the tolerance is 2 ps, either side} -body {
         [step::verdict 22.01e-12 20e-12 20e-12]
 } -result {agrees agrees {Liberty 22.01 ps against 20.00 ps, 2.01 ps off where 2.00 ps is allowed}}
 
-test step-verdict-fault {the issue's point: 53.04 ps against 49.94 ps fails} -body {
+test step-verdict-fault {br_dand2_f1's old tt CLK rise_transition at 2.507 ns, 1 fF, 53.04 ps against 49.94 ps, fails} -body {
     step::verdict 53.04e-12 49.93e-12 49.94e-12
 } -result {Liberty 53.04 ps against 49.94 ps, 3.10 ps off where 2.50 ps is allowed}
 

@@ -28,21 +28,15 @@ set sweep [dict create \
 
 # The least low width at the table's first CLK slew, in s.
 proc liberty_precharge {file slews} {
-    if {![file readable $file]} {
-        error "no Liberty [brdyn::relative $file]"
-    }
     set info [dict merge [brdyn::char_cell br_dand2_f1] [dict create constraint_slews $slews]]
-    return [lindex [brdyn::liberty_precharge [brdyn::read_file $file] br_dand2_f1 $info] 0]
+    return [lindex [brdyn::liberty_precharge [brdyn::liberty_text $file] br_dand2_f1 $info] 0]
 }
 
 # A's setup_falling rise_constraint at the table's first point, in ns. The table must be indexed at the
 # slews given, in ns.
 proc liberty_setup {file slews} {
-    if {![file readable $file]} {
-        error "no Liberty [brdyn::relative $file]"
-    }
     set info [dict merge [brdyn::char_cell br_dand2_f1] [dict create constraint_slews $slews]]
-    set entry [brdyn::liberty_constraint [brdyn::read_file $file] br_dand2_f1 $info setup_falling A]
+    set entry [brdyn::liberty_constraint [brdyn::liberty_text $file] br_dand2_f1 $info setup_falling A]
     return [lindex [dict get $entry values] 0 0]
 }
 
